@@ -1,0 +1,76 @@
+settling of the first resonator's ota after a full-scale input step, phases stretched twofold
+.include spice/resonator.spice
+.include benches/sequencer_cosim.spice
+
+* a half-rate clock makes 43.75 ns phases, so each transfer reaches its final value before the phase ends
+.param fclk=160e6
+
+vdd vdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vrefp refp_source 0 0.85
+rrefp refp_source vrefp 50
+vrefn refn_source 0 0.35
+rrefn refn_source vrefn 50
+vvcm vcm_source 0 0.6
+rvcm vcm_source vcm 50
+vvcmx vcmx_source 0 0.3
+rvcmx vcmx_source vcmx 50
+ibias vdd ibias 10u
+
+* full-scale differential step once the loop runs
+vinp inp_source 0 pwl(0 0.6 400n 0.6 400.1n 0.85)
+rinp inp_source inp 50
+vinn inn_source 0 pwl(0 0.6 400n 0.6 400.1n 0.35)
+rinn inn_source inn 50
+
+* digital clock into the sequencer's cosimulation
+vclk clock_control 0 1
+aclk clock_control clk clock
+.model clock d_osc(cntl_array=[0 2] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+vrst rst_source 0 pwl(0 0 100n 0 100.1n {dvdd})
+rrst rst_source rst_n 50
+* alpha +0.9, decisions held low
+xseq dvdd 0 clk rst_n 0 0 dvdd 0 0
++ ph0 ph1 ph2 ph3 pe cp1 cp2 a1 a2 fv1 fv2 zc ip1 in1 ip2 in2 d1p d1n d2p d2n
++ sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 clr lata latb dout0 dout1 dclk pl0 pl1 pl2 pl3
++ sequencer
+
+xbias ibias vbp vbpc vbn vbns vbnc vbref vdd 0 bias
+xdrv vdd 0
++ ph0 ph1 ph2 ph3 pe cp1 cp2 a1 a2 fv1 fv2 zc ip1 in1 ip2 in2 d1p d1n d2p d2n
++ sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 clr pl0 pl1 pl2 pl3
++ b_ph0 b_ph1 b_ph2 b_ph3 b_pe b_cp1 b_cp2 b_a1 b_a2 b_fv1 b_fv2 b_zc
++ b_ip1 b_in1 b_ip2 b_in2 b_d1p b_d1n b_d2p b_d2n
++ b_sp0 b_sp1 b_sp2 b_sp3 b_sn0 b_sn1 b_sn2 b_sn3 b_clr b_pl0 b_pl1 b_pl2 b_pl3
++ drivers kdrv=2
+xr1 vdd 0 inp inn vrefp vrefn vcm vcmx r1p r1n r1sp r1sn vbp vbpc vbn vbns vbnc vbref
++ b_ph0 b_ph1 b_ph2 b_ph3 b_pe b_cp1 b_cp2 b_a1 b_a2 b_fv1 b_fv2 b_zc
++ b_ip1 b_in1 b_ip2 b_in2 b_d1p b_d1n b_d2p b_d2n
++ b_sp0 b_sp1 b_sp2 b_sp3 b_sn0 b_sn1 b_sn2 b_sn3 b_clr b_pl0 b_pl1 b_pl2 b_pl3
++ resonator cu=70f ksw=4 kota=4
+
+* the second resonator's sampling capacitors load the output, as in the modulator
+xload vdd 0 r1p r1n vcm vcm vcm vcmx load_sp load_sn
++ b_ph0 b_ph1 b_ph2 b_ph3 b_pe b_a1 b_a2 b_zc b_ip1 b_in1 b_ip2 b_in2
++ b_d1p b_d1n b_d2p b_d2n b_sp0 b_sp1 b_sp2 b_sp3 b_sn0 b_sn1 b_sn2 b_sn3
++ branch cu=17.5f ksw=1
+vloadp load_sp vcmx 0
+vloadn load_sn vcmx 0
+
+.save v(clr) v(cp1) v(cp2) v(r1p) v(r1n)
+.tran 1n 720n
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let clr = v(clr)
+let cp1 = v(cp1)
+let cp2 = v(cp2)
+let r1p = v(r1p)
+let r1n = v(r1n)
+wrdata settle.dat clr cp1 cp2 r1p r1n
+let sim_time_ns = 720
+print sim_time_ns
+rusage time
+.endc
+.end

@@ -1,0 +1,56 @@
+start-up of the whole modulator from a supply ramp, output common mode of both otas 1 us after reset
+.include spice/resonator.spice
+.include spice/modulator.spice
+.include benches/sequencer_cosim.spice
+
+.param fclk=320e6 ramp=200n release=300n
+
+* supplies and references come up together
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vdvdd dvdd 0 pwl(0 0 {ramp} {dvdd})
+vrefp refp_source 0 pwl(0 0 {ramp} 0.85)
+rrefp refp_source vrefp 50
+vrefn refn_source 0 pwl(0 0 {ramp} 0.35)
+rrefn refn_source vrefn 50
+vvcm vcm_source 0 pwl(0 0 {ramp} 0.6)
+rvcm vcm_source vcm 50
+vvcmx vcmx_source 0 pwl(0 0 {ramp} 0.3)
+rvcmx vcmx_source vcmx 50
+ibias vdd ibias pwl(0 0 {ramp} 10u)
+
+vinp inp_source 0 pwl(0 0 {ramp} 0.6)
+rinp inp_source inp 50
+vinn inn_source 0 pwl(0 0 {ramp} 0.6)
+rinn inn_source inn 50
+
+* digital clock into the sequencer's cosimulation
+vclk clock_control 0 1
+aclk clock_control clk clock
+.model clock d_osc(cntl_array=[0 2] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+vrst rst_source 0 pwl(0 0 {release} 0 {release+100p} {dvdd})
+rrst rst_source rst_n 50
+* alpha 0, loop running
+vhold hold 0 0
+valpha1 alpha1 0 0
+valpha0 alpha0 0 0
+
+xip vdd 0 dvdd 0 inp inn vrefp vrefn vcm vcmx ibias clk rst_n hold alpha1 alpha0 dout1 dout0 dclk modulator
+xload0 dout0_load dout0 dvdd 0 sg13g2_buf_1
+xload1 dout1_load dout1 dvdd 0 sg13g2_buf_1
+xloadc dclk_load dclk dvdd 0 sg13g2_buf_1
+
+.save v(xip.r1p) v(xip.r1n) v(xip.r2p) v(xip.r2n)
+.tran 1n 1.3u
+.control
+run
+let cm1 = (v(xip.r1p) + v(xip.r1n)) / 2
+let cm2 = (v(xip.r2p) + v(xip.r2n)) / 2
+meas tran cm1_mean avg cm1 from=1.25u to=1.3u
+meas tran cm2_mean avg cm2 from=1.25u to=1.3u
+let cm_error_mv = 1000 * max(abs(cm1_mean - 0.6), abs(cm2_mean - 0.6))
+print cm1_mean cm2_mean cm_error_mv
+let sim_time_ns = 1300
+print sim_time_ns
+rusage time
+.endc
+.end

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working from the
+requirements and the plan alone. Each finding below was worked through a concrete case, and the
+plan was fixed before any circuit was drawn. The table gives the failing case, its severity, the fix
+and the test or run that now covers it. A pending row is named where the covering run does not pass
+yet or the part is not built.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With a1 = b1 = 0.5 and R2 sharing its DAC capacitor, a -6 dBFS tone drives R1 to about
+       +-0.45 V per side, against +-0.19 V available at ss, 1.08 V, -40 C.
+     - serious
+     - b1 = a1 = 0.25, R2 with its own DAC capacitors (c1 = 0.25, a2 = 0.125 on half units), OTA
+       linear to +-0.28 V per side.
+     - The behavioural loop (tis.loop) gives 0.45 V and 0.36 V differential peaks in R1 and R2;
+       tone_ap9, tone_a0 and tone_am9 print r1_peak_v and r2_peak_v on transistors.
+   * - DR2
+     - kT/C at alpha +-0.9 is input-referred by 1/(1 - alpha^2); 63.9 dB at 125 C, not 71 dB.
+     - serious
+     - Ci = 2.8 pF in R1 and the factor carried in the budget; SNDR at +-0.9 is the binding row.
+     - Rows sndr_ap9 and sndr_am9 of the model, pending (model not built).
+   * - DR3
+     - A period-2 bank gain error folds the noise at fs/2 - fc into the 2.871 MHz band (65 dB worst
+       of 10 samples with 50 fF units).
+     - serious
+     - 70 fF units, each its own cap_cmim instance, banks interleaved when drawn, per-unit mismatch
+       in the model.
+     - Every unit is its own instance in the resonator netlist, so the mismatch rows of the ring-down
+       draw each unit; SNDR mismatch rows of the model, pending.
+   * - DR4
+     - HOLD freezes the decisions, so R1 keeps a DC and fs/2 DAC input; a two-pole fit reads the
+       centre 3.6 to 27 % off.
+     - serious
+     - The ring-down estimator fits v[n] - v[n-2]; the input is held at VCM during the ring.
+     - tests/test_estimators.py (damped sinusoid with DC and (-1)^n terms); ringdown benches.
+   * - DR5
+     - The latch rose one state before the decision was loaded, leaving under 3 ns for a small input
+       at ss, -40 C.
+     - serious
+     - Latch A in states 5 to 8, B in 13 to 0, decisions loaded 6.25 ns after the latch edge.
+     - Sequencer bench (latch and load spacing); comparator bench, 0.93 ns worst.
+   * - DR6
+     - A reset taken only at a four-state boundary never fires while the counter is unknown.
+     - serious
+     - Asynchronous clear of every register, release through two flip-flops, clear for one
+       four-state cycle after release.
+     - Sequencer reset test (unknown_outputs) and the reset case of the sequencer bench.
+   * - DR7
+     - Finite gain moves alpha by about 2.1/A, worst at 125 C; at 54 dB the centre at +0.9 is 1.6 %
+       off.
+     - serious
+     - Corner ss, 1.08 V, 125 C added; OTA designed for 62 dB at every corner; sub-unit Cf
+       correction; constant-gm bias.
+     - Ring-down rows at all four corners and ota_gain at -40, 27 and 125 C; both miss at 125 C and
+       stand in signoff/pending.
+   * - DR8
+     - The whole modulator with an analog 320 MHz clock costs 0.25 to 0.45 s per simulated ns, so
+       the planned runs came to 560 to 970 CPU minutes.
+     - serious
+     - Sequencer through d_cosim in every whole-modulator bench, records cut to 30 and 150 samples,
+       8 mismatch samples, CPU time printed per bench.
+     - Every bench prints cpu_s_per_ns; the README records the CPU minutes of the whole CI run.
+   * - DR9
+     - The power table summed to 4.06 mW, not 3.5 mW, and 40 flip-flops take about 0.6 mW.
+     - minor
+     - Budget corrected to 5.1 mW; the sequencer's share comes from the transistor run.
+     - ip bench (power_mw) with the synthesized sequencer on transistors.
+   * - DR10
+     - At code 0 both alpha paths are open, the feedback factor rises to about 0.57 and the margin
+       is lowest.
+     - minor
+     - ota_ac reports the worst of the code 0 and +-0.9 loads at -40, 27 and 125 C.
+     - ota_ac (pm_deg, cm_pm_deg).
+   * - DR11
+     - A two-bit code change could pass through an intermediate code, and a floating Cf could inject
+       0.9 pC on leaving code 0.
+     - minor
+     - A new code is taken after two agreeing samples at a four-state boundary; unused alpha plates
+       are tied to VCM and VCMX by the zc line.
+     - Sequencer bench (code change case).
+   * - DR12
+     - Shorting Ca and Cb with the outputs at VCM put the summing nodes at 0.6 V, above the PMOS
+       pair's input range.
+     - minor
+     - The clear state ties the summing nodes to VCMX and the outputs to VCM.
+     - startup bench (cm_error_mv).
+   * - DR13
+     - Exchanging INP and INN at the Calpha input plates also flips the DAC term at -0.9 and the loop
+       diverges.
+     - minor
+     - The sign is taken on the summing-node side (ip and in lines) for Calpha and Cf.
+     - ringdown_am9 and tone_am9.
+   * - DR14
+     - The ratio-mismatch share was stated at 1.33 sigma.
+     - minor
+     - Restated at 3 sigma with groups averaged over both banks.
+     - Ring-down mismatch rows (8 samples).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At code 0 the switch states repeat at 10 MHz, the band centre; a charge difference left by
+       the switches of Ca's two half capacitors gives a tone at fs/4 that no row sees.
+     - serious
+     - The model is to take R1's differential charge error in each of the four states from
+       transistor mismatch runs with zero input and add the sequence to its SNDR runs.
+     - Pending with the model. A related period-4 error was met on transistors and fixed (see
+       the failure notes: output plates released one state late).
+   * - R2
+     - The OTA rows are judged on the schematic, though the requirements hold them on the
+       extracted OTA with its CMFB.
+     - serious
+     - A configuration of kind analog for the drawn OTA and CMFB, with ota_ac and ota_settle on its
+       extracted netlist, and that netlist in both resonators.
+     - Pending (layout of the OTA and CMFB not built).
+   * - R3
+     - The time order of the two DOUT bits was not defined, so a receiver could read the pair
+       swapped and get the band mirrored.
+     - serious
+     - DOUT0 is the p1 decision and DOUT1 the following p2 decision; the pair changes at the start
+       of state 0 and is valid on the rising edge of DCLK.
+     - Sequencer bench (DOUT order); tests/test_post.py reads the pair in time order.

@@ -1,0 +1,120 @@
+Design failures
+===============
+
+Each note gives a failure met while designing, its cause and its fix.
+
+Resonator
+---------
+
+Growing period-4 error at code 0
+   The first resonator rang with a pole radius of 1.03 and its centre 1.8 % off at alpha 0, with a
+   state-dependent error that grew with the stored value. The output-plate transmission gate of an
+   integrating capacitor opened together with its summing-plate switch, so part of its
+   signal-dependent charge reached the capacitor before the summing plate was isolated. Fix: the
+   output plates are released one state after the summing plates (lines pl0 to pl3), so their
+   charge lands on a capacitor whose stored charge is already fixed. The centre error fell to
+   0.2 % and the radius to 0.996.
+
+Centre 10 % off at alpha +0.9
+   The 2 alpha v[n-1] term came out 2.2 % low because the output had not settled at the early
+   sampling edge. The output transmission gates (300 ohm per unit at ss, -40 C) loaded each R1
+   output with about 2.5 pF of junction and overlap capacitance. Fix: swtg_l made 2.5 times smaller
+   (0.5 ns on 2.8 pF at m=4) and the clear switches on the outputs made swtg_s. The error fell to
+   3.6 %.
+
+OTA too slow in the real loop
+   With the smaller switches the first-cut OTA still settled with a time constant of about 4 ns
+   against 2.4 ns, because the switch junctions and its own 1.3 pF per output made the load about
+   11 pF, not the 7.6 pF of the budget. Fix: more of the current in the input pair, a shorter pair
+   with a higher gm/Id and 0.25 pF on each output for the code 0 margin. The centre error at +0.9
+   fell to 0.04 % at typical.
+
+Kit buffers with a multiplier would not parse under signoff
+   Instances such as ``sg13g2_buf_4 m={kdrv}`` stopped ngspice with "0 formal but 1 actual params"
+   once the standard cells were also listed in the configuration's spice includes, which defined
+   them twice. Fix: the standard cells come only from signoff's own cell list.
+
+OTA, CMFB and bias
+------------------
+
+Gain short with single NMOS sinks
+   A single NMOS sink gave 42 to 48 dB because its output conductance stays high in sg13_lv even
+   at long channels. Fix: cascoded sinks (51 to 61 dB).
+
+Cascode levels drifted
+   Levels set by triode devices moved the folding node from 0.2 V to 0.49 V over corners, and the
+   output cascode entered triode at ff, 125 C (34 dB). Fix: levels from rppd drops of the
+   constant-gm current, which track the devices' saturation voltage.
+
+Output common mode 264 mV off
+   VBREF copied from VBN left the OTA's common mode unbalanced, and a switched-capacitor CMFB
+   cannot remove that offset. Fix: VBREF from a cascoded replica of one OTA half (0.05 mV at tt).
+
+Phase margin read 11 to 18 degrees
+   A 1 Tohm return-node resistor in ota_ac let junction leakage move the return nodes and open the
+   series switches. Fix: 1 Gohm.
+
+Operating point failed in ota_ac
+   At ss, 1.08 V the operating point gave NaN from a zero start, and with the faster OTA it could
+   latch with both outputs at VDD at -40 C. Fix: nodesets on the bias nodes and the outputs.
+
+Sinks in triode at ss, -40 C
+   A narrower sink cascode drove the sinks into triode (sink node at 0.05 V). Fix: the cascode kept
+   at 200 um / 0.5 um per unit.
+
+Code 0 margin set by the switches
+   The code 0 phase margin is set largely by the on-resistance of the switches in series with Ci,
+   so a faster OTA trades directly against it. The output capacitors move that trade towards the
+   alpha 0.9 loop; the remaining miss stands in the pending list.
+
+Comparator and switches
+-----------------------
+
+Comparator decided inverted at ss, 125 C
+   Stage one and the stage-two tail were clocked together, so stage one discharged fully before the
+   tail turned on. Fix: stage one is clocked one inverter after stage two.
+
+NMOS switches worse hot than cold
+   Near 0.3 V, ss at 125 C gave a higher on-resistance than the -40 C sizing corner. Fix: swn_l and
+   swn_s sized at both ss corners.
+
+Mid-rail transmission gate barely on
+   At 1.08 V, ss, -40 C both devices are nearly off around 0.6 V. Fix: L of 0.4 um (n) and 0.3 um
+   (p), where the threshold is lower, and the width ratio chosen for least gate area.
+
+Comparator bench gave no figure for a wrong decision
+   A wrong decision left the crossing measure empty. Fix: guard terms force a crossing at the
+   window edges, and the held state is checked before and after each decision.
+
+Sequencer
+---------
+
+ngspice hung on a 34-bit port
+   The Icarus shim of d_cosim keeps one 32-bit word per port. Fix: the lines leave the wrapper in
+   two ports of 19 bits.
+
+Counter stuck at 7 on transistors
+   SPICE node names ignore case, so an internal net dclk merged with the port DCLK. Fix: the netlist
+   writer renames nets that clash regardless of case, and the RTL wires are named ``*_next``.
+
+Bench model lost a pending code change
+   The reference model dropped a change still pending when a new one arrived at the next cycle
+   start. Fix: pin changes are tracked in groups, and either value is accepted only in the window
+   four to two periods before the cycle start.
+
+Missing lines after adding pl0 to pl3
+   The new lines were added to the port list but not to the concatenation of next-state terms,
+   which the tools zero-extended, so the lines stayed low after reset. The bench reported 21,396
+   failures. Fix: the terms added to the concatenation.
+
+Measurements
+------------
+
+SNDR read 55 dB from an ideal loop
+   A rectangular window leaked the shaped out-of-band noise into the 200 kHz band. Fix: the SNDR
+   estimator uses a Blackman-Harris window (78 to 81 dB from the behavioural loop).
+
+Swapped DOUT pair not seen at alpha 0
+   At alpha 0 a swapped pair moves the tone to its mirror 100 kHz away, inside the main lobe of a
+   130-decision record, so the tone estimator cannot tell it. The test stays as a listed miss; the
+   DOUT order is held by the sequencer bench.

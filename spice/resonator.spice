@@ -1,0 +1,275 @@
+* tunable double-sampled resonator: capacitor array, switches, phase drivers, ota and cmfb
+
+* one cap_cmim unit; side from 1.5 fF/um2 plus 40 aF/um of perimeter
+.subckt cunit top bottom cu=70f
+xc top bottom cap_cmim w={(-0.16+sqrt(0.0256+6*cu*1e15))/3*1e-6} l={(-0.16+sqrt(0.0256+6*cu*1e15))/3*1e-6}
+.ends
+
+.subckt cgroup9 top bottom cu=70f
+x1 top bottom cunit cu={cu}
+x2 top bottom cunit cu={cu}
+x3 top bottom cunit cu={cu}
+x4 top bottom cunit cu={cu}
+x5 top bottom cunit cu={cu}
+x6 top bottom cunit cu={cu}
+x7 top bottom cunit cu={cu}
+x8 top bottom cunit cu={cu}
+x9 top bottom cunit cu={cu}
+.ends
+
+.subckt cgroup10 top bottom cu=70f
+x1 top bottom cgroup9 cu={cu}
+x10 top bottom cunit cu={cu}
+.ends
+
+.subckt cgroup40 top bottom cu=70f
+x1 top bottom cgroup10 cu={cu}
+x2 top bottom cgroup10 cu={cu}
+x3 top bottom cgroup10 cu={cu}
+x4 top bottom cgroup10 cu={cu}
+.ends
+
+.subckt cgroup72 top bottom cu=70f
+x1 top bottom cgroup9 cu={cu}
+x2 top bottom cgroup9 cu={cu}
+x3 top bottom cgroup9 cu={cu}
+x4 top bottom cgroup9 cu={cu}
+x5 top bottom cgroup9 cu={cu}
+x6 top bottom cgroup9 cu={cu}
+x7 top bottom cgroup9 cu={cu}
+x8 top bottom cgroup9 cu={cu}
+.ends
+
+* phase drivers, one kit buffer per line
+.subckt drivers VDD VSS
++ ph0 ph1 ph2 ph3 pe cp1 cp2 a1 a2 fv1 fv2 zc ip1 in1 ip2 in2 d1p d1n d2p d2n
++ sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 clr pl0 pl1 pl2 pl3
++ ph0_drv ph1_drv ph2_drv ph3_drv pe_drv cp1_drv cp2_drv a1_drv a2_drv fv1_drv fv2_drv zc_drv
++ ip1_drv in1_drv ip2_drv in2_drv d1p_drv d1n_drv d2p_drv d2n_drv
++ sp0_drv sp1_drv sp2_drv sp3_drv sn0_drv sn1_drv sn2_drv sn3_drv clr_drv
++ pl0_drv pl1_drv pl2_drv pl3_drv
++ kdrv=1
+xph0 ph0_drv ph0 VDD VSS sg13g2_buf_4 m={kdrv}
+xph1 ph1_drv ph1 VDD VSS sg13g2_buf_4 m={kdrv}
+xph2 ph2_drv ph2 VDD VSS sg13g2_buf_4 m={kdrv}
+xph3 ph3_drv ph3 VDD VSS sg13g2_buf_4 m={kdrv}
+xpe pe_drv pe VDD VSS sg13g2_buf_4 m={kdrv}
+xcp1 cp1_drv cp1 VDD VSS sg13g2_buf_2 m={kdrv}
+xcp2 cp2_drv cp2 VDD VSS sg13g2_buf_2 m={kdrv}
+xa1 a1_drv a1 VDD VSS sg13g2_buf_4 m={kdrv}
+xa2 a2_drv a2 VDD VSS sg13g2_buf_4 m={kdrv}
+xfv1 fv1_drv fv1 VDD VSS sg13g2_buf_4 m={kdrv}
+xfv2 fv2_drv fv2 VDD VSS sg13g2_buf_4 m={kdrv}
+xzc zc_drv zc VDD VSS sg13g2_buf_4 m={kdrv}
+xip1 ip1_drv ip1 VDD VSS sg13g2_buf_2 m={kdrv}
+xin1 in1_drv in1 VDD VSS sg13g2_buf_2 m={kdrv}
+xip2 ip2_drv ip2 VDD VSS sg13g2_buf_2 m={kdrv}
+xin2 in2_drv in2 VDD VSS sg13g2_buf_2 m={kdrv}
+xd1p d1p_drv d1p VDD VSS sg13g2_buf_4 m={kdrv}
+xd1n d1n_drv d1n VDD VSS sg13g2_buf_4 m={kdrv}
+xd2p d2p_drv d2p VDD VSS sg13g2_buf_4 m={kdrv}
+xd2n d2n_drv d2n VDD VSS sg13g2_buf_4 m={kdrv}
+xsp0 sp0_drv sp0 VDD VSS sg13g2_buf_4 m={kdrv}
+xsp1 sp1_drv sp1 VDD VSS sg13g2_buf_4 m={kdrv}
+xsp2 sp2_drv sp2 VDD VSS sg13g2_buf_4 m={kdrv}
+xsp3 sp3_drv sp3 VDD VSS sg13g2_buf_4 m={kdrv}
+xsn0 sn0_drv sn0 VDD VSS sg13g2_buf_4 m={kdrv}
+xsn1 sn1_drv sn1 VDD VSS sg13g2_buf_4 m={kdrv}
+xsn2 sn2_drv sn2 VDD VSS sg13g2_buf_4 m={kdrv}
+xsn3 sn3_drv sn3 VDD VSS sg13g2_buf_4 m={kdrv}
+xclr clr_drv clr VDD VSS sg13g2_buf_4 m={kdrv}
+xpl0 pl0_drv pl0 VDD VSS sg13g2_buf_4 m={kdrv}
+xpl1 pl1_drv pl1 VDD VSS sg13g2_buf_4 m={kdrv}
+xpl2 pl2_drv pl2 VDD VSS sg13g2_buf_4 m={kdrv}
+xpl3 pl3_drv pl3 VDD VSS sg13g2_buf_4 m={kdrv}
+
+.ends
+
+* input paths: calpha (alpha b1 Ci, one phase) and cs (b1 Ci, two phases), both halves
+* each samples x against the bottom-plate node bx and injects x - reference by the held decision
+.subckt branch VDD VSS XP XN RP RN VCM VCMX SP SN
++ ph0 ph1 ph2 ph3 pe a1 a2 zc ip1 in1 ip2 in2 d1p d1n d2p d2n
++ sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3
++ cu=70f ksw=4
+
+* bottom-plate sampling, one switch per sampled signal for both banks
+xbxp bxp VCMX pe VDD VSS swn_l m={ksw}
+xbxn bxn VCMX pe VDD VSS swn_l m={ksw}
+
+* calpha, sampled in p1, injected in p2
+xg1p g1pt g1pi cgroup9 cu={cu}
+xg1p_x g1pi XP a1 VDD VSS swtg_s m={ksw}
+xg1p_rp g1pi RP d1p VDD VSS swtg_s m={ksw}
+xg1p_rn g1pi RN d1n VDD VSS swtg_s m={ksw}
+xg1p_vcm g1pi VCM zc VDD VSS swtg_s m={ksw}
+xg1p_bx g1pt bxp a1 VDD VSS swn_s m={ksw}
+xg1p_vcmx g1pt VCMX zc VDD VSS swn_s m={ksw}
+xg1p_sp g1pt SP ip1 VDD VSS swn_s m={ksw}
+xg1p_sn g1pt SN in1 VDD VSS swn_s m={ksw}
+
+xg1n g1nt g1ni cgroup9 cu={cu}
+xg1n_x g1ni XN a1 VDD VSS swtg_s m={ksw}
+xg1n_rp g1ni RN d1p VDD VSS swtg_s m={ksw}
+xg1n_rn g1ni RP d1n VDD VSS swtg_s m={ksw}
+xg1n_vcm g1ni VCM zc VDD VSS swtg_s m={ksw}
+xg1n_bx g1nt bxn a1 VDD VSS swn_s m={ksw}
+xg1n_vcmx g1nt VCMX zc VDD VSS swn_s m={ksw}
+xg1n_sn g1nt SN ip1 VDD VSS swn_s m={ksw}
+xg1n_sp g1nt SP in1 VDD VSS swn_s m={ksw}
+
+* calpha, sampled in p2, injected in p1
+xg2p g2pt g2pi cgroup9 cu={cu}
+xg2p_x g2pi XP a2 VDD VSS swtg_s m={ksw}
+xg2p_rp g2pi RP d2p VDD VSS swtg_s m={ksw}
+xg2p_rn g2pi RN d2n VDD VSS swtg_s m={ksw}
+xg2p_vcm g2pi VCM zc VDD VSS swtg_s m={ksw}
+xg2p_bx g2pt bxp a2 VDD VSS swn_s m={ksw}
+xg2p_vcmx g2pt VCMX zc VDD VSS swn_s m={ksw}
+xg2p_sp g2pt SP ip2 VDD VSS swn_s m={ksw}
+xg2p_sn g2pt SN in2 VDD VSS swn_s m={ksw}
+
+xg2n g2nt g2ni cgroup9 cu={cu}
+xg2n_x g2ni XN a2 VDD VSS swtg_s m={ksw}
+xg2n_rp g2ni RN d2p VDD VSS swtg_s m={ksw}
+xg2n_rn g2ni RP d2n VDD VSS swtg_s m={ksw}
+xg2n_vcm g2ni VCM zc VDD VSS swtg_s m={ksw}
+xg2n_bx g2nt bxn a2 VDD VSS swn_s m={ksw}
+xg2n_vcmx g2nt VCMX zc VDD VSS swn_s m={ksw}
+xg2n_sn g2nt SN ip2 VDD VSS swn_s m={ksw}
+xg2n_sp g2nt SP in2 VDD VSS swn_s m={ksw}
+
+* cs k: sampled in state k, held in k+1, injected into the other half in k+2
+xs0p s0pt s0pi cgroup10 cu={cu}
+xs0p_x s0pi XP ph0 VDD VSS swtg_s m={ksw}
+xs0p_rp s0pi RP sp0 VDD VSS swtg_s m={ksw}
+xs0p_rn s0pi RN sn0 VDD VSS swtg_s m={ksw}
+xs0p_bx s0pt bxp ph0 VDD VSS swn_s m={ksw}
+xs0p_s s0pt SN ph2 VDD VSS swn_s m={ksw}
+xs0n s0nt s0ni cgroup10 cu={cu}
+xs0n_x s0ni XN ph0 VDD VSS swtg_s m={ksw}
+xs0n_rp s0ni RN sp0 VDD VSS swtg_s m={ksw}
+xs0n_rn s0ni RP sn0 VDD VSS swtg_s m={ksw}
+xs0n_bx s0nt bxn ph0 VDD VSS swn_s m={ksw}
+xs0n_s s0nt SP ph2 VDD VSS swn_s m={ksw}
+
+xs1p s1pt s1pi cgroup10 cu={cu}
+xs1p_x s1pi XP ph1 VDD VSS swtg_s m={ksw}
+xs1p_rp s1pi RP sp1 VDD VSS swtg_s m={ksw}
+xs1p_rn s1pi RN sn1 VDD VSS swtg_s m={ksw}
+xs1p_bx s1pt bxp ph1 VDD VSS swn_s m={ksw}
+xs1p_s s1pt SN ph3 VDD VSS swn_s m={ksw}
+xs1n s1nt s1ni cgroup10 cu={cu}
+xs1n_x s1ni XN ph1 VDD VSS swtg_s m={ksw}
+xs1n_rp s1ni RN sp1 VDD VSS swtg_s m={ksw}
+xs1n_rn s1ni RP sn1 VDD VSS swtg_s m={ksw}
+xs1n_bx s1nt bxn ph1 VDD VSS swn_s m={ksw}
+xs1n_s s1nt SP ph3 VDD VSS swn_s m={ksw}
+
+xs2p s2pt s2pi cgroup10 cu={cu}
+xs2p_x s2pi XP ph2 VDD VSS swtg_s m={ksw}
+xs2p_rp s2pi RP sp2 VDD VSS swtg_s m={ksw}
+xs2p_rn s2pi RN sn2 VDD VSS swtg_s m={ksw}
+xs2p_bx s2pt bxp ph2 VDD VSS swn_s m={ksw}
+xs2p_s s2pt SN ph0 VDD VSS swn_s m={ksw}
+xs2n s2nt s2ni cgroup10 cu={cu}
+xs2n_x s2ni XN ph2 VDD VSS swtg_s m={ksw}
+xs2n_rp s2ni RN sp2 VDD VSS swtg_s m={ksw}
+xs2n_rn s2ni RP sn2 VDD VSS swtg_s m={ksw}
+xs2n_bx s2nt bxn ph2 VDD VSS swn_s m={ksw}
+xs2n_s s2nt SP ph0 VDD VSS swn_s m={ksw}
+
+xs3p s3pt s3pi cgroup10 cu={cu}
+xs3p_x s3pi XP ph3 VDD VSS swtg_s m={ksw}
+xs3p_rp s3pi RP sp3 VDD VSS swtg_s m={ksw}
+xs3p_rn s3pi RN sn3 VDD VSS swtg_s m={ksw}
+xs3p_bx s3pt bxp ph3 VDD VSS swn_s m={ksw}
+xs3p_s s3pt SN ph1 VDD VSS swn_s m={ksw}
+xs3n s3nt s3ni cgroup10 cu={cu}
+xs3n_x s3ni XN ph3 VDD VSS swtg_s m={ksw}
+xs3n_rp s3ni RN sp3 VDD VSS swtg_s m={ksw}
+xs3n_rn s3ni RP sn3 VDD VSS swtg_s m={ksw}
+xs3n_bx s3nt bxn ph3 VDD VSS swn_s m={ksw}
+xs3n_s s3nt SP ph1 VDD VSS swn_s m={ksw}
+.ends
+
+* resonator core: ota, cmfb, integrating capacitors, cf paths, clear, one input branch
+* SP is the summing node of the OP output (ota inverting input), SN that of ON
+.subckt resonator VDD VSS XP XN RP RN VCM VCMX OP ON SP SN
++ VBP VBPC VBN VBNS VBNC VBREF
++ ph0 ph1 ph2 ph3 pe cp1 cp2 a1 a2 fv1 fv2 zc ip1 in1 ip2 in2 d1p d1n d2p d2n
++ sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 clr pl0 pl1 pl2 pl3
++ cu=70f ksw=4 kota=4
+
+* ca serves p1 and cb p2; each moves to the other half on alternate uses, which gives -v[n-2]
+* the output plate opens one state after the summing plate, so its charge injection lands on a
+* capacitor whose summing plate is already isolated and cannot change the stored state
+xca1 ca1t ca1o cgroup40 cu={cu}
+xca1_sp ca1t SP ph0 VDD VSS swn_l m={ksw}
+xca1_op ca1o OP pl0 VDD VSS swtg_l m={ksw}
+xca1_sn ca1t SN ph2 VDD VSS swn_l m={ksw}
+xca1_on ca1o ON pl2 VDD VSS swtg_l m={ksw}
+xca2 ca2t ca2o cgroup40 cu={cu}
+xca2_sn ca2t SN ph0 VDD VSS swn_l m={ksw}
+xca2_on ca2o ON pl0 VDD VSS swtg_l m={ksw}
+xca2_sp ca2t SP ph2 VDD VSS swn_l m={ksw}
+xca2_op ca2o OP pl2 VDD VSS swtg_l m={ksw}
+xcb1 cb1t cb1o cgroup40 cu={cu}
+xcb1_sp cb1t SP ph1 VDD VSS swn_l m={ksw}
+xcb1_op cb1o OP pl1 VDD VSS swtg_l m={ksw}
+xcb1_sn cb1t SN ph3 VDD VSS swn_l m={ksw}
+xcb1_on cb1o ON pl3 VDD VSS swtg_l m={ksw}
+xcb2 cb2t cb2o cgroup40 cu={cu}
+xcb2_sn cb2t SN ph1 VDD VSS swn_l m={ksw}
+xcb2_on cb2o ON pl1 VDD VSS swtg_l m={ksw}
+xcb2_sp cb2t SP ph3 VDD VSS swn_l m={ksw}
+xcb2_op cb2o OP pl3 VDD VSS swtg_l m={ksw}
+
+* cf: samples the output against bo in one phase, injects 2 alpha v[n-1] in the next
+xbop bop VCMX pe VDD VSS swn_l m={ksw}
+xbon bon VCMX pe VDD VSS swn_l m={ksw}
+
+xf1p f1pt f1pi cgroup72 cu={cu}
+xf1p_o f1pi OP a1 VDD VSS swtg_l m={ksw}
+xf1p_vcm f1pi VCM fv1 VDD VSS swtg_l m={ksw}
+xf1p_bo f1pt bop a1 VDD VSS swn_l m={ksw}
+xf1p_vcmx f1pt VCMX zc VDD VSS swn_s m={ksw}
+xf1p_sp f1pt SP ip1 VDD VSS swn_l m={ksw}
+xf1p_sn f1pt SN in1 VDD VSS swn_l m={ksw}
+xf1n f1nt f1ni cgroup72 cu={cu}
+xf1n_o f1ni ON a1 VDD VSS swtg_l m={ksw}
+xf1n_vcm f1ni VCM fv1 VDD VSS swtg_l m={ksw}
+xf1n_bo f1nt bon a1 VDD VSS swn_l m={ksw}
+xf1n_vcmx f1nt VCMX zc VDD VSS swn_s m={ksw}
+xf1n_sn f1nt SN ip1 VDD VSS swn_l m={ksw}
+xf1n_sp f1nt SP in1 VDD VSS swn_l m={ksw}
+
+xf2p f2pt f2pi cgroup72 cu={cu}
+xf2p_o f2pi OP a2 VDD VSS swtg_l m={ksw}
+xf2p_vcm f2pi VCM fv2 VDD VSS swtg_l m={ksw}
+xf2p_bo f2pt bop a2 VDD VSS swn_l m={ksw}
+xf2p_vcmx f2pt VCMX zc VDD VSS swn_s m={ksw}
+xf2p_sp f2pt SP ip2 VDD VSS swn_l m={ksw}
+xf2p_sn f2pt SN in2 VDD VSS swn_l m={ksw}
+xf2n f2nt f2ni cgroup72 cu={cu}
+xf2n_o f2ni ON a2 VDD VSS swtg_l m={ksw}
+xf2n_vcm f2ni VCM fv2 VDD VSS swtg_l m={ksw}
+xf2n_bo f2nt bon a2 VDD VSS swn_l m={ksw}
+xf2n_vcmx f2nt VCMX zc VDD VSS swn_s m={ksw}
+xf2n_sn f2nt SN ip2 VDD VSS swn_l m={ksw}
+xf2n_sp f2nt SP in2 VDD VSS swn_l m={ksw}
+
+* clear
+xclr_sp SP VCMX clr VDD VSS swn_l m={ksw}
+xclr_sn SN VCMX clr VDD VSS swn_l m={ksw}
+xclr_op OP VCM clr VDD VSS swtg_s m={ksw}
+xclr_on ON VCM clr VDD VSS swtg_s m={ksw}
+
+xin VDD VSS XP XN RP RN VCM VCMX SP SN
++ ph0 ph1 ph2 ph3 pe a1 a2 zc ip1 in1 ip2 in2 d1p d1n d2p d2n
++ sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3
++ branch cu={cu} ksw={ksw}
+
+* amplifier; OP rises with SN - SP
+xota SN SP vctl VBP VBPC VBN VBNS VBNC OP ON VDD VSS ota m={kota}
+xcmfb OP ON VCM VBREF cp1 cp2 vctl VDD VSS cmfb m={kota}
+.ends
