@@ -30,6 +30,8 @@ x4 top bottom cgroup10 cu={cu}
 .ends
 
 .subckt cgroup72 top bottom cu=70f
+* sub-unit trim, 0.15 % of the group, cancels the finite-gain shift of alpha at typical
+xtrim top bottom cunit cu={0.0015*72*cu}
 x1 top bottom cgroup9 cu={cu}
 x2 top bottom cgroup9 cu={cu}
 x3 top bottom cgroup9 cu={cu}
