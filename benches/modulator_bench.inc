@@ -25,10 +25,8 @@ vinn inn_source 0 sin(0.6 {-tone/2} {ftone} 0 0 0)
 rinn inn_source inn 50
 
 * reset released at 20 ns, code pins and hold
-* digital clock into the sequencer's cosimulation
-vclk clock_control 0 1
-aclk clock_control clk clock
-.model clock d_osc(cntl_array=[0 2] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+vclk clk_source 0 pulse(0 {dvdd} 0 100p 100p {0.5/fclk-100p} {1/fclk})
+rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 20n 0 20.1n {dvdd})
 rrst rst_source rst_n 50
 vhold hold_source 0 {hold*dvdd}

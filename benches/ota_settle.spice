@@ -23,10 +23,8 @@ rinp inp_source inp 50
 vinn inn_source 0 pwl(0 0.6 400n 0.6 400.1n 0.35)
 rinn inn_source inn 50
 
-* digital clock into the sequencer's cosimulation
-vclk clock_control 0 1
-aclk clock_control clk clock
-.model clock d_osc(cntl_array=[0 2] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+vclk clk_source 0 pulse(0 {dvdd} 0 100p 100p {0.5/fclk-100p} {1/fclk})
+rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 100n 0 100.1n {dvdd})
 rrst rst_source rst_n 50
 * alpha +0.9, decisions held low

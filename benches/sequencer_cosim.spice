@@ -3,15 +3,15 @@
 + IP1 IN1 IP2 IN2 D1P D1N D2P D2N SP0 SP1 SP2 SP3
 + SN0 SN1 SN2 SN3 CLR LATA LATB DOUT0 DOUT1 DCLK PL0 PL1 PL2 PL3
 
-* pins to logic; CLK comes in as a digital node from the bench's clock
+* pins to logic
 asequencer_in [
-+ %vd(RST_N DVSS) %vd(HOLD DVSS) %vd(ALPHA1 DVSS)
++ %vd(CLK DVSS) %vd(RST_N DVSS) %vd(HOLD DVSS) %vd(ALPHA1 DVSS)
 + %vd(ALPHA0 DVSS) %vd(CMPA DVSS) %vd(CMPB DVSS) ]
 + [
-+ d_rst_n d_hold d_alpha1 d_alpha0 d_cmpa d_cmpb ] sequencer_adc
++ d_clk d_rst_n d_hold d_alpha1 d_alpha0 d_cmpa d_cmpb ] sequencer_adc
 
 asequencer_rtl [
-+ CLK d_rst_n d_hold d_alpha1 d_alpha0 d_cmpa d_cmpb ]
++ d_clk d_rst_n d_hold d_alpha1 d_alpha0 d_cmpa d_cmpb ]
 + [
 + d_ph0 d_ph1 d_ph2 d_ph3 d_pe d_cp1 d_cp2 d_a1 d_a2
 + d_fv1 d_fv2 d_zc d_ip1 d_in1 d_ip2 d_in2 d_d1p d_d1n

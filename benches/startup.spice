@@ -3,7 +3,7 @@ start-up of the whole modulator from a supply ramp, output common mode of both o
 .include spice/modulator.spice
 .include benches/sequencer_cosim.spice
 
-.param fclk=320e6 ramp=200n release=300n
+.param fclk=320e6 ramp=100n release=150n
 
 * supplies and references come up together
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -23,10 +23,8 @@ rinp inp_source inp 50
 vinn inn_source 0 pwl(0 0 {ramp} 0.6)
 rinn inn_source inn 50
 
-* digital clock into the sequencer's cosimulation
-vclk clock_control 0 1
-aclk clock_control clk clock
-.model clock d_osc(cntl_array=[0 2] freq_array=[{fclk} {fclk}] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
+vclk clk_source 0 pulse(0 {dvdd} 0 100p 100p {0.5/fclk-100p} {1/fclk})
+rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {release} 0 {release+100p} {dvdd})
 rrst rst_source rst_n 50
 * alpha 0, loop running
@@ -40,16 +38,16 @@ xload1 dout1_load dout1 dvdd 0 sg13g2_buf_1
 xloadc dclk_load dclk dvdd 0 sg13g2_buf_1
 
 .save v(xip.r1p) v(xip.r1n) v(xip.r2p) v(xip.r2n)
-.tran 1n 1.3u
+.tran 1n 1.15u
 .control
 run
 let cm1 = (v(xip.r1p) + v(xip.r1n)) / 2
 let cm2 = (v(xip.r2p) + v(xip.r2n)) / 2
-meas tran cm1_mean avg cm1 from=1.25u to=1.3u
-meas tran cm2_mean avg cm2 from=1.25u to=1.3u
+meas tran cm1_mean avg cm1 from=1.1u to=1.15u
+meas tran cm2_mean avg cm2 from=1.1u to=1.15u
 let cm_error_mv = 1000 * max(abs(cm1_mean - 0.6), abs(cm2_mean - 0.6))
 print cm1_mean cm2_mean cm_error_mv
-let sim_time_ns = 1300
+let sim_time_ns = 1150
 print sim_time_ns
 rusage time
 .endc
