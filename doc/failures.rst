@@ -89,6 +89,18 @@ Comparator bench gave no figure for a wrong decision
 Sequencer
 ---------
 
+Digital clock voided every whole-modulator run
+   A d_osc clock into d_cosim cut the time points by 46 %, but the Icarus shim printed "time
+   reversal" errors whenever ngspice rejected a step just after a clock edge, and signoff voids a run
+   with any ngspice error. The waveforms matched the analog-clock run to 0.01 mV. Fix: the bench
+   clock is a 320 MHz pulse through 50 ohm into the adc_bridge, which gave no such error.
+
+Transmission gates on shared complements
+   Moving the inverters out of the transmission gates into the phase drivers saved 312 transistors,
+   but the first inverter of each pair then carried every gate on its line and the true phase came
+   late and slow; the centre at +0.9 moved from 0.9 % to 6 % off. Fix: the local inverters were
+   kept, as the plan has them, and both resonators share one set of kit buffers.
+
 ngspice hung on a 34-bit port
    The Icarus shim of d_cosim keeps one 32-bit word per port. Fix: the lines leave the wrapper in
    two ports of 19 bits.

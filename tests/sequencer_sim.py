@@ -26,7 +26,7 @@ def run(command, log, **options):
 def simulate(work, label, sources, bench, figure):
     image = work / (label + ".vvp")
     image.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources] + [str(ROOT / bench)],
+    run(["iverilog", "-g2012", "-I", str(ROOT / "tests"), "-o", str(image)] + [str(s) for s in sources] + [str(ROOT / bench)],
         work / (label + "_compile.log"))
     output = run(["vvp", "-n", str(image)], work / (label + ".log"))
     values = re.findall(r"^%s = (\d+)$" % figure, output, re.M)
