@@ -95,6 +95,11 @@ Digital clock voided every whole-modulator run
    with any ngspice error. The waveforms matched the analog-clock run to 0.01 mV. Fix: the bench
    clock is a 320 MHz pulse through 50 ohm into the adc_bridge, which gave no such error.
 
+Trapezoidal integration with the analog clock
+   With method=trap the ring-down at +0.9 came out 15 % off and the first cycle after the clear
+   stayed quiet, where the same netlist under gear gave 0.7 %. Trapezoidal ringing on the clock edge
+   into the adc_bridge is the likely cause. Fix: method=gear for every run.
+
 Transmission gates on shared complements
    Moving the inverters out of the transmission gates into the phase drivers saved 312 transistors,
    but the first inverter of each pair then carried every gate on its line and the true phase came
