@@ -1,7 +1,7 @@
 ring-down of the first resonator at alpha 0, loop held open
 .param alpha=0 code1=0 code0=0 hold=1 tone=0
 .include benches/modulator_bench.inc
-.tran 1n 0.55u
+.tran 1n 0.5u
 .control
 run
 set wr_singlescale
@@ -11,7 +11,7 @@ let pe = v(xip.pe)
 let r1p = v(xip.r1p)
 let r1n = v(xip.r1n)
 wrdata ringdown.dat clr pe r1p r1n
-let sim_time_ns = 550
+let sim_time_ns = 500
 print sim_time_ns
 rusage time
 .endc

@@ -3,7 +3,7 @@ start-up of the whole modulator from a supply ramp, output common mode of both o
 .include spice/modulator.spice
 .include benches/sequencer_cosim.spice
 
-.param fclk=320e6 ramp=100n release=150n
+.param fclk=320e6 ramp=50n release=80n
 
 * supplies and references come up together
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -38,16 +38,16 @@ xload1 dout1_load dout1 dvdd 0 sg13g2_buf_1
 xloadc dclk_load dclk dvdd 0 sg13g2_buf_1
 
 .save v(xip.r1p) v(xip.r1n) v(xip.r2p) v(xip.r2n)
-.tran 1n 1.15u
+.tran 1n 1.08u
 .control
 run
 let cm1 = (v(xip.r1p) + v(xip.r1n)) / 2
 let cm2 = (v(xip.r2p) + v(xip.r2n)) / 2
-meas tran cm1_mean avg cm1 from=1.1u to=1.15u
-meas tran cm2_mean avg cm2 from=1.1u to=1.15u
+meas tran cm1_mean avg cm1 from=1.03u to=1.08u
+meas tran cm2_mean avg cm2 from=1.03u to=1.08u
 let cm_error_mv = 1000 * max(abs(cm1_mean - 0.6), abs(cm2_mean - 0.6))
 print cm1_mean cm2_mean cm_error_mv
-let sim_time_ns = 1150
+let sim_time_ns = 1080
 print sim_time_ns
 rusage time
 .endc

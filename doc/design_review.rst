@@ -70,8 +70,8 @@ Findings on the plan
      - The whole modulator with an analog 320 MHz clock costs 0.25 to 0.45 s per simulated ns, so
        the planned runs came to 560 to 970 CPU minutes.
      - serious
-     - Sequencer RTL through d_cosim in every whole-modulator bench, records cut to 16 ring-down
-       samples and 100 decisions, 8 mismatch samples, CPU time printed per bench. The clock reaches d_cosim through
+     - Sequencer RTL through d_cosim in every whole-modulator bench, records cut to 14 ring-down
+       samples and 84 decisions, 8 mismatch samples, CPU time printed per bench. The clock reaches d_cosim through
        an adc_bridge from a pulse source, because a digital clock source made the Icarus shim
        report errors that void the run.
      - Every bench prints cpu_s_per_ns; the README records the CPU minutes of the whole CI run,

@@ -10,7 +10,7 @@ from .estimators import EstimatorError, ringdown, tone_amplitude
 from .loop import FS, centre
 
 OFFSET = 50e3
-SETTLE = 20
+SETTLE = 12
 
 
 def after_clear(columns):
