@@ -80,6 +80,13 @@ def test_ringdown_ignores_held_dac_terms(frequency):
     assert abs(radius - 0.995) < 1e-6
 
 
+def test_ringdown_starts_at_the_kick():
+    record = np.concatenate([np.full(4, 1e-4), damped(2.871e6, 0.995, n_samples=12, dc=-0.05)])
+    measured, radius = ringdown(record, loop.FS)
+    assert abs(measured / 2.871e6 - 1) < 1e-6
+    assert abs(radius - 0.995) < 1e-6
+
+
 def test_ringdown_refuses_a_truncated_record():
     with pytest.raises(EstimatorError):
         ringdown(damped(10e6, 0.99, n_samples=8), loop.FS)

@@ -55,13 +55,18 @@ def tone_amplitude(bits, frequency, fs, least=64):
     return 2 * abs(correlation) / window.sum()
 
 
-def ringdown(v, fs, least=12):
+def ringdown(v, fs, least=10):
     """Centre frequency and pole radius per sample of a resonator ring-down.
 
+    The record starts at the kick: samples before the first one above 5 % of the peak are dropped.
     d[n] = v[n] - v[n-2] removes a held DAC's DC and fs/2 terms and keeps the poles;
     d[n] = c1 d[n-1] + c2 d[n-2] by least squares gives r = sqrt(-c2), cos w = c1 / 2r.
     """
     v = _samples(v, least, "ring-down")
+    peak = np.max(np.abs(v))
+    if peak == 0:
+        raise EstimatorError("ring-down: the record does not ring")
+    v = _samples(v[np.argmax(np.abs(v) > 0.05 * peak):], least, "ring-down after the kick")
     d = v[2:] - v[:-2]
     if np.max(np.abs(d)) == 0:
         raise EstimatorError("ring-down: the record does not ring")
