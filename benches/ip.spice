@@ -38,18 +38,18 @@ xload1 dout1_load dout1 dvdd 0 sg13g2_buf_1
 xloadc dclk_load dclk dvdd 0 sg13g2_buf_1
 
 .save i(vdd) i(vdvdd) v(vdd) v(dvdd)
-.tran 1n 250n
+.tran 1n 230n
 .control
 run
 let analog = -i(vdd) * v(vdd)
 let digital = -i(vdvdd) * v(dvdd)
-meas tran analog_w avg analog from=150n to=250n
-meas tran digital_w avg digital from=150n to=250n
+meas tran analog_w avg analog from=130n to=230n
+meas tran digital_w avg digital from=130n to=230n
 let analog_mw = 1000 * analog_w
 let digital_mw = 1000 * digital_w
 let power_mw = analog_mw + digital_mw
 print analog_mw digital_mw power_mw
-let sim_time_ns = 250
+let sim_time_ns = 230
 print sim_time_ns
 rusage time
 .endc

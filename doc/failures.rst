@@ -67,6 +67,12 @@ Code 0 margin set by the switches
    so a faster OTA trades directly against it. The output capacitors move that trade towards the
    alpha 0.9 loop; the remaining miss stands in the pending list.
 
+Output common mode 0.2 V high at ss, 1.08 V, 125 C
+   In the start-up bench both OTAs' outputs settle at 0.78 and 0.80 V instead of 0.60 V at ss,
+   1.08 V, 125 C, so the resonators work with saturated outputs there (ring-down at +0.9 12 % off).
+   ota_ac sets the CMFB's stored charge with a bench source and so does not see it. Not fixed yet;
+   the start-up row stands in the pending list with this figure.
+
 Comparator and switches
 -----------------------
 

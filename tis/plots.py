@@ -1,4 +1,7 @@
-"""Plots for the datasheet from bench runs: python3 -m tis.plots RUN_FOLDER OUTPUT_FOLDER."""
+"""Plots for the datasheet from bench runs at typical.
+
+python3 -m tis.plots RINGDOWN_SPEC_FOLDER TONE_SPEC_FOLDER OUTPUT_FOLDER, each spec folder as signoff leaves it.
+"""
 import os
 import sys
 
@@ -13,12 +16,13 @@ from .estimators import hann, ringdown
 from .loop import FS, centre
 
 CODES = [("ap9", 0.9), ("a0", 0.0), ("am9", -0.9)]
+CORNER = "tt_1v20_27c"
 
 
 def ringdown_plot(runs, output):
     figure, axes = plt.subplots(3, 1, figsize=(6, 5), sharex=True)
     for axis, (name, alpha) in zip(axes, CODES):
-        columns = waveform.read(os.path.join(runs, f"ringdown_{name}", "ringdown.dat"), ["clr", "pe", "r1p", "r1n"])
+        columns = waveform.read(os.path.join(runs, f"ringdown_{name}", CORNER, "ringdown.dat"), ["clr", "pe", "r1p", "r1n"])
         v = post.resonator_samples(columns, "r1p", "r1n")
         frequency, radius = ringdown(v, FS)
         d = v[2:] - v[:-2]
@@ -34,7 +38,7 @@ def ringdown_plot(runs, output):
 
 def tone_plot(runs, output):
     figure, axes = plt.subplots(2, 1, figsize=(6, 4.5))
-    columns = waveform.read(os.path.join(runs, "tone_a0", "tone.dat"),
+    columns = waveform.read(os.path.join(runs, "tone_a0", CORNER, "tone.dat"),
                             ["clr", "pe", "dclk", "dout0", "dout1", "r1p", "r1n", "r2p", "r2n"])
     time = columns["time"]
     axes[0].plot(1e6 * time, columns["r1p"] - columns["r1n"], linewidth=0.6, label="R1")
@@ -58,11 +62,11 @@ def tone_plot(runs, output):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        sys.exit("usage: python3 -m tis.plots RUN_FOLDER OUTPUT_FOLDER")
-    runs, output = argv
-    ringdown_plot(runs, output)
-    tone_plot(runs, output)
+    if len(argv) != 3:
+        sys.exit("usage: python3 -m tis.plots RINGDOWN_SPEC_FOLDER TONE_SPEC_FOLDER OUTPUT_FOLDER")
+    ringdowns, tones, output = argv
+    ringdown_plot(ringdowns, output)
+    tone_plot(tones, output)
 
 
 if __name__ == "__main__":

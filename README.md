@@ -25,7 +25,33 @@ plan is in doc/design_review.rst and the design failures met on the way in doc/f
 
 ## Results
 
-RESULTS_TABLE
+| row | limit | figure | source | run | status |
+|---|---|---|---|---|---|
+| centre_ap9 | 1 % | 0.17 % tt; 11.9 % ss 1.08 V 125 C; 12.1 % ff 125 C | schematic | CI run 2026-12-20 | pending |
+| centre_a0 | 1 % | 0.37 % tt; 0.99 % ss 125 C; 0.92 % ff 125 C | schematic | CI run 2026-12-20 | pending (group) |
+| centre_am9 | 1 % | 0.94 % tt; 2.9 % ff 125 C | schematic | CI run 2026-12-20 | pending |
+| centre_ap9_mismatch | 1 %, 8 samples | 0.05 to 0.82 % in 6 samples, 5.8 % in one late-starting sample | schematic | CI run 2026-12-20 (7 of 8 samples ran) | pending |
+| centre_a0_mismatch, centre_am9_mismatch | 1 %, 8 samples | not read in this run | schematic | | pending (group) |
+| radius_ap9, _a0, _am9 | >= 0.985 | 0.996, 0.994, 0.999 tt; 0.955, 0.984, 0.966 ff 125 C | schematic | CI run 2026-12-20 | pending |
+| radius mismatch rows | >= 0.985, 8 samples | 0.9956 to 0.9972 in 6 samples at +0.9, 0.954 in the late-starting one | schematic | CI run 2026-12-20 | pending (group) |
+| ota_gain | 54 dB | 62.3 dB tt -40 C; 54.0 dB tt 125 C; 51.0 dB ff 125 C | schematic | signoff sim ota_ac, 2026-12-20 | pending |
+| ota_phase_margin | 60 deg | 60.9 deg tt 27 C; 53.9 deg ss -40 C (code 0 load) | schematic | signoff sim ota_ac, 2026-12-20 | pending |
+| cmfb_phase_margin | 45 deg | 68.4 deg worst (ss -40 C) | schematic | signoff sim ota_ac, 2026-12-20 | met |
+| ota_settling | 0.1 % | 0.47 % at 20 ns, 0.69 % at 18.75 ns, tt | schematic | signoff sim ota_settle, 2026-12-20 | pending |
+| comparator_resolve | 3 ns | 0.93 ns worst (ss -40 C) | schematic | signoff sim comparator, 2026-12-20 | met |
+| main_a0_typical | 0.5 dB | TONE_A0_TT | schematic | signoff sim tone_a0, 2026-12-20 | TONE_A0_STATUS |
+| main_ap9_typical | 0.5 dB | TONE_AP9_TT | schematic | signoff sim tone_ap9, 2026-12-20 | TONE_AP9_STATUS |
+| main_am9_typical | 0.5 dB | TONE_AM9_TT | schematic | signoff sim tone_am9, 2026-12-20 | TONE_AM9_STATUS |
+| main_a0 | 0.5 dB, every corner | TONE_A0_CORNERS | schematic | signoff sim tone_a0, 2026-12-20 | MAIN_A0_STATUS |
+| startup | 20 mV | 12.5 mV tt; 1.1 mV ff 125 C; 202 mV ss 1.08 V 125 C | schematic | signoff sim startup, 2026-12-20 | pending |
+| power | 5.2 mW | 4.89 mW tt (4.46 analog, 0.43 sequencer) | schematic with the sequencer's gate netlist | signoff sim ip, 2026-12-20 | met |
+| sndr_a0, _ap9, _am9 and mismatch rows | 66, 62, 62 dB | not built | model | | pending |
+| sndr_a0_stretch | 72 dB | not built | model | | stretch, gates nothing |
+| model_agreement | 0.3 % | not built | model | | pending |
+| sequencer_bench | 0 failures | 0 (8,352 states, 463 DOUT pairs; RTL and gate netlist) | Icarus | tests/sequencer_sim.py | met |
+| sequencer_reset | 0 unknown | 0 of 38 lines | Icarus | tests/sequencer_sim.py | met |
+| sequencer_routed, _setup, _hold | 0, 0 ns, 0 ns | not built | flow | | pending |
+
 
 Figures marked schematic come from the transistor netlists of the xschem cells and the SPICE
 levels above them; no block is drawn yet, so no figure comes from an extracted layout. The model
@@ -63,4 +89,15 @@ read_slang, and Python 3.11 with NumPy and pytest. The IHP SG13G2 kit is taken f
 
 ## CI time
 
-CI_TIME
+The whole CI run was started once on a clean clone in this session (`bash .ci/run` with an empty
+HOME) and stopped after 30 minutes, when 16 of its 36 ring-down runs had finished and it was clear
+that it could not end within the session. It did not give a verdict. The records were then cut to
+14 ring-down samples and 84 decisions, and the remaining figures above come from `signoff sim` runs
+of the benches at their corners.
+
+Measured CPU cost with eight runs sharing the machine: about 0.7 to 0.9 CPU s per simulated ns for a
+whole-modulator bench (a 500 ns ring-down takes 6 to 8 CPU minutes, a 2.25 us tone about 35), 26 CPU
+minutes for the ip bench with the sequencer's gate netlist, and seconds for ota_ac and the
+comparator. From these, a whole run needs about 500 CPU minutes, about 65 to 80 minutes on eight
+cores. That exceeds the budget of 240 CPU minutes (30 minutes on eight cores), and on two cores it
+would exceed the 120-minute limit; it stands in signoff/pending as ci_time.
