@@ -39,10 +39,10 @@ plan is in doc/design_review.rst and the design failures met on the way in doc/f
 | cmfb_phase_margin | 45 deg | 68.4 deg worst (ss -40 C) | schematic | signoff sim ota_ac, 2026-12-20 | met |
 | ota_settling | 0.1 % | 0.47 % at 20 ns, 0.69 % at 18.75 ns, tt | schematic | signoff sim ota_settle, 2026-12-20 | pending |
 | comparator_resolve | 3 ns | 0.93 ns worst (ss -40 C) | schematic | signoff sim comparator, 2026-12-20 | met |
-| main_a0_typical | 0.5 dB | TONE_A0_TT | schematic | signoff sim tone_a0, 2026-12-20 | TONE_A0_STATUS |
-| main_ap9_typical | 0.5 dB | TONE_AP9_TT | schematic | signoff sim tone_ap9, 2026-12-20 | TONE_AP9_STATUS |
-| main_am9_typical | 0.5 dB | TONE_AM9_TT | schematic | signoff sim tone_am9, 2026-12-20 | TONE_AM9_STATUS |
-| main_a0 | 0.5 dB, every corner | TONE_A0_CORNERS | schematic | signoff sim tone_a0, 2026-12-20 | MAIN_A0_STATUS |
+| main_a0_typical | 0.5 dB | 0.18 dB tt | schematic | signoff sim tone_a0, 2026-12-20 | met |
+| main_ap9_typical | 0.5 dB | 0.33 dB tt | schematic | signoff sim tone_ap9, 2026-12-20 | met |
+| main_am9_typical | 0.5 dB | 1.26 dB tt | schematic | signoff sim tone_am9, 2026-12-20 | pending |
+| main_a0 | 0.5 dB, every corner | 0.18 dB tt; 0.22 dB ss 1.08 V 125 C; 0.37 dB ff 125 C; ss -40 C not run in this session | schematic | signoff sim tone_a0, 2026-12-20 | met where run |
 | startup | 20 mV | 12.5 mV tt; 1.1 mV ff 125 C; 202 mV ss 1.08 V 125 C | schematic | signoff sim startup, 2026-12-20 | pending |
 | power | 5.2 mW | 4.89 mW tt (4.46 analog, 0.43 sequencer) | schematic with the sequencer's gate netlist | signoff sim ip, 2026-12-20 | met |
 | sndr_a0, _ap9, _am9 and mismatch rows | 66, 62, 62 dB | not built | model | | pending |
@@ -57,6 +57,14 @@ Figures marked schematic come from the transistor netlists of the xschem cells a
 levels above them; no block is drawn yet, so no figure comes from an extracted layout. The model
 rows wait for the behavioural model. signoff/pending lists every row that is not met and every
 part not built, with its reason; CI prints it.
+
+## Plots
+
+doc/plots/ringdown.png shows R1's ring-down at the three codes at typical (CI run of 2026-12-20,
+16 samples), and doc/plots/tone_a0.png the two resonator outputs and the spectrum of the 84
+decisions of the alpha 0 tone run at typical (`signoff sim tone_a0`, 2026-12-20). Both are made by
+`python3 -m tis.plots RINGDOWN_SPEC_FOLDER TONE_SPEC_FOLDER doc/plots` from the run folders that
+signoff leaves, and need matplotlib, which CI does not install.
 
 ## Commands
 
