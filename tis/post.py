@@ -35,9 +35,9 @@ def resonator_samples(columns, plus, minus):
 def decisions(columns):
     """DOUT0 then DOUT1 at each rising DCLK edge after the clear."""
     time = columns["time"]
-    strobe = waveform.crossings(time, columns["dclk"], 0.5 * np.max(columns["dclk"]), rising=True)
-    strobe = strobe[strobe > after_clear(columns)]
     level = 0.5 * np.max(columns["dclk"])
+    strobe = waveform.crossings(time, columns["dclk"], level, rising=True)
+    strobe = strobe[strobe > after_clear(columns)]
     first = waveform.at(time, columns["dout0"], strobe) > level
     second = waveform.at(time, columns["dout1"], strobe) > level
     return np.ravel(np.column_stack([first, second])).astype(float)
