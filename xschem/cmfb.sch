@@ -97,7 +97,7 @@ N 20 290 20 320 {lab=OUTP}
 C {devices/lab_pin.sym} 20 320 1 0 {name=l19 sig_type=std_logic lab=OUTP}
 N 20 260 50 260 {lab=VSS}
 C {devices/lab_pin.sym} 50 260 2 0 {name=l20 sig_type=std_logic lab=VSS}
-T {minimum size for little charge into the 150 fF unit} 90 230 0 0 0.2 0.2 {}
+T {minimum size for little charge into the 75 fF unit} 90 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 260 0 0 {name=M6
 l=0.13u
 w=2u
@@ -131,7 +131,7 @@ N 1420 290 1420 320 {lab=OUTN}
 C {devices/lab_pin.sym} 1420 320 1 0 {name=l27 sig_type=std_logic lab=OUTN}
 N 1420 260 1450 260 {lab=VSS}
 C {devices/lab_pin.sym} 1450 260 2 0 {name=l28 sig_type=std_logic lab=VSS}
-T {minimum size for little charge into the 150 fF unit} 1490 230 0 0 0.2 0.2 {}
+T {minimum size for little charge into the 75 fF unit} 1490 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 260 0 0 {name=M8
 l=0.13u
 w=2u
@@ -182,7 +182,7 @@ N 720 550 720 580 {lab=VCM}
 C {devices/lab_pin.sym} 720 580 1 0 {name=l39 sig_type=std_logic lab=VCM}
 N 720 520 750 520 {lab=VSS}
 C {devices/lab_pin.sym} 750 520 2 0 {name=l40 sig_type=std_logic lab=VSS}
-T {minimum size for little charge into the 150 fF unit} 790 490 0 0 0.2 0.2 {}
+T {minimum size for little charge into the 75 fF unit} 790 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=M11
 l=0.13u
 w=2u
@@ -216,7 +216,7 @@ N 2120 550 2120 580 {lab=VCM}
 C {devices/lab_pin.sym} 2120 580 1 0 {name=l47 sig_type=std_logic lab=VCM}
 N 2120 520 2150 520 {lab=VSS}
 C {devices/lab_pin.sym} 2150 520 2 0 {name=l48 sig_type=std_logic lab=VSS}
-T {minimum size for little charge into the 150 fF unit} 2190 490 0 0 0.2 0.2 {}
+T {minimum size for little charge into the 75 fF unit} 2190 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M13
 l=0.13u
 w=2u
@@ -267,7 +267,7 @@ N 1420 810 1420 840 {lab=OUTP}
 C {devices/lab_pin.sym} 1420 840 1 0 {name=l59 sig_type=std_logic lab=OUTP}
 N 1420 780 1450 780 {lab=VSS}
 C {devices/lab_pin.sym} 1450 780 2 0 {name=l60 sig_type=std_logic lab=VSS}
-T {minimum size for little charge into the 150 fF unit} 1490 750 0 0 0.2 0.2 {}
+T {minimum size for little charge into the 75 fF unit} 1490 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 780 0 0 {name=M16
 l=0.13u
 w=2u
@@ -301,7 +301,7 @@ N 20 1070 20 1100 {lab=OUTN}
 C {devices/lab_pin.sym} 20 1100 1 0 {name=l67 sig_type=std_logic lab=OUTN}
 N 20 1040 50 1040 {lab=VSS}
 C {devices/lab_pin.sym} 50 1040 2 0 {name=l68 sig_type=std_logic lab=VSS}
-T {minimum size for little charge into the 150 fF unit} 90 1010 0 0 0.2 0.2 {}
+T {minimum size for little charge into the 75 fF unit} 90 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1040 0 0 {name=M18
 l=0.13u
 w=2u
@@ -352,7 +352,7 @@ N 2120 1070 2120 1100 {lab=VCM}
 C {devices/lab_pin.sym} 2120 1100 1 0 {name=l79 sig_type=std_logic lab=VCM}
 N 2120 1040 2150 1040 {lab=VSS}
 C {devices/lab_pin.sym} 2150 1040 2 0 {name=l80 sig_type=std_logic lab=VSS}
-T {minimum size for little charge into the 150 fF unit} 2190 1010 0 0 0.2 0.2 {}
+T {minimum size for little charge into the 75 fF unit} 2190 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M21
 l=0.13u
 w=2u
@@ -386,7 +386,7 @@ N 720 1330 720 1360 {lab=VCM}
 C {devices/lab_pin.sym} 720 1360 1 0 {name=l87 sig_type=std_logic lab=VCM}
 N 720 1300 750 1300 {lab=VSS}
 C {devices/lab_pin.sym} 750 1300 2 0 {name=l88 sig_type=std_logic lab=VSS}
-T {minimum size for little charge into the 150 fF unit} 790 1270 0 0 0.2 0.2 {}
+T {minimum size for little charge into the 75 fF unit} 790 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1300 0 0 {name=M23
 l=0.13u
 w=2u
@@ -423,8 +423,8 @@ C {devices/lab_pin.sym} 2150 1300 2 0 {name=l96 sig_type=std_logic lab=VSS}
 T {gate plate near 0.3 v, nmos alone is enough} 2190 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1560 0 0 {name=C1
 model=cap_cmim
-w=10u
-l=10u
+w=7u
+l=7u
 m=1
 spiceprefix=X
 }
@@ -432,11 +432,11 @@ N 0 1530 0 1500 {lab=TOPP1}
 C {devices/lab_pin.sym} 0 1500 3 0 {name=l97 sig_type=std_logic lab=TOPP1}
 N 0 1590 0 1620 {lab=GATE1}
 C {devices/lab_pin.sym} 0 1620 1 0 {name=l98 sig_type=std_logic lab=GATE1}
-T {150 fF, small beside the ota output load} 90 1530 0 0 0.2 0.2 {}
+T {75 fF; with the 0.9 pF of controlled sink gates on vctl it sets the common-mode phase margin} 90 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 1560 0 0 {name=C2
 model=cap_cmim
-w=10u
-l=10u
+w=7u
+l=7u
 m=1
 spiceprefix=X
 }
@@ -447,8 +447,8 @@ C {devices/lab_pin.sym} 700 1620 1 0 {name=l100 sig_type=std_logic lab=GATE1}
 T {matched to c1} 790 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 1560 0 0 {name=C3
 model=cap_cmim
-w=10u
-l=10u
+w=7u
+l=7u
 m=1
 spiceprefix=X
 }
@@ -459,8 +459,8 @@ C {devices/lab_pin.sym} 1400 1620 1 0 {name=l102 sig_type=std_logic lab=GATE2}
 T {second set, equal to the first} 1490 1530 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 1560 0 0 {name=C4
 model=cap_cmim
-w=10u
-l=10u
+w=7u
+l=7u
 m=1
 spiceprefix=X
 }

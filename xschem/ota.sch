@@ -32,9 +32,9 @@ N 20 -30 20 -60 {lab=VDD}
 C {devices/lab_pin.sym} 20 -60 3 0 {name=l3 sig_type=std_logic lab=VDD}
 N 20 0 50 0 {lab=VDD}
 C {devices/lab_pin.sym} 50 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
-T {tail 0.5 mA, 42x the bias diode, weak inversion for headroom} 90 -30 0 0 0.2 0.2 {}
+T {tail 0.5 mA, 10.5x the vbp diode, weak inversion for headroom} 90 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M2
-l=0.25u
+l=0.3u
 w=320u
 ng=64
 m=1
@@ -49,9 +49,9 @@ N 720 -30 720 -60 {lab=TAIL}
 C {devices/lab_pin.sym} 720 -60 3 0 {name=l7 sig_type=std_logic lab=TAIL}
 N 720 0 750 0 {lab=TAIL}
 C {devices/lab_pin.sym} 750 0 2 0 {name=l8 sig_type=std_logic lab=TAIL}
-T {input pair near weak inversion for gm/id; l 0.25 trades gate capacitance against output resistance} 790 -30 0 0 0.2 0.2 {}
+T {input pair near weak inversion for gm/id; l 0.3 for output resistance at 125 C} 790 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M3
-l=0.25u
+l=0.3u
 w=320u
 ng=64
 m=1
@@ -69,8 +69,8 @@ C {devices/lab_pin.sym} 1450 0 2 0 {name=l12 sig_type=std_logic lab=TAIL}
 T {matched to m2} 1490 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M4
 l=1u
-w=210u
-ng=21
+w=50u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -83,11 +83,11 @@ N 2120 30 2120 60 {lab=VSS}
 C {devices/lab_pin.sym} 2120 60 1 0 {name=l15 sig_type=std_logic lab=VSS}
 N 2120 0 2150 0 {lab=VSS}
 C {devices/lab_pin.sym} 2150 0 2 0 {name=l16 sig_type=std_logic lab=VSS}
-T {fixed 0.2 mA of the 0.35 mA folding sink} 2190 -30 0 0 0.2 0.2 {}
+T {fixed 0.05 mA of the 0.35 mA folding sink, kept small so the cmfb holds the rest} 2190 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M5
-l=1u
-w=210u
-ng=21
+l=0.5u
+w=185u
+ng=37
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -100,11 +100,11 @@ N 20 290 20 320 {lab=VSS}
 C {devices/lab_pin.sym} 20 320 1 0 {name=l19 sig_type=std_logic lab=VSS}
 N 20 260 50 260 {lab=VSS}
 C {devices/lab_pin.sym} 50 260 2 0 {name=l20 sig_type=std_logic lab=VSS}
-T {0.15 mA of the sink under common-mode control} 90 230 0 0 0.2 0.2 {}
+T {0.3 mA under common-mode control; l 0.5 keeps vctl at 0.4 pF a side} 90 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=M6
 l=1u
-w=210u
-ng=21
+w=50u
+ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -119,9 +119,9 @@ N 720 260 750 260 {lab=VSS}
 C {devices/lab_pin.sym} 750 260 2 0 {name=l24 sig_type=std_logic lab=VSS}
 T {matched to m4} 790 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 260 0 0 {name=M7
-l=1u
-w=210u
-ng=21
+l=0.5u
+w=185u
+ng=37
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -253,7 +253,7 @@ N 720 750 720 720 {lab=VDD}
 C {devices/lab_pin.sym} 720 720 3 0 {name=l55 sig_type=std_logic lab=VDD}
 N 720 780 750 780 {lab=VDD}
 C {devices/lab_pin.sym} 750 780 2 0 {name=l56 sig_type=std_logic lab=VDD}
-T {0.1 mA output branch, 8.4x the bias diode} 790 750 0 0 0.2 0.2 {}
+T {0.1 mA output branch, 2.1x the vbp diode} 790 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 780 0 0 {name=M15
 l=1u
 w=84u
@@ -271,27 +271,27 @@ C {devices/lab_pin.sym} 1420 720 3 0 {name=l59 sig_type=std_logic lab=VDD}
 N 1420 780 1450 780 {lab=VDD}
 C {devices/lab_pin.sym} 1450 780 2 0 {name=l60 sig_type=std_logic lab=VDD}
 T {matched to m14} 1490 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=C1
 model=cap_cmim
 w=12.9u
 l=12.9u
 m=1
 spiceprefix=X
 }
-N 0 1010 0 980 {lab=OUTP}
-C {devices/lab_pin.sym} 0 980 3 0 {name=l61 sig_type=std_logic lab=OUTP}
+N 2100 750 2100 720 {lab=OUTP}
+C {devices/lab_pin.sym} 2100 720 3 0 {name=l61 sig_type=std_logic lab=OUTP}
+N 2100 810 2100 840 {lab=VSS}
+C {devices/lab_pin.sym} 2100 840 1 0 {name=l62 sig_type=std_logic lab=VSS}
+T {0.25 pF; slows the code 0 loop more than the alpha 0.9 loop, for phase margin} 2190 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1040 0 0 {name=C2
+model=cap_cmim
+w=12.9u
+l=12.9u
+m=1
+spiceprefix=X
+}
+N 0 1010 0 980 {lab=OUTN}
+C {devices/lab_pin.sym} 0 980 3 0 {name=l63 sig_type=std_logic lab=OUTN}
 N 0 1070 0 1100 {lab=VSS}
-C {devices/lab_pin.sym} 0 1100 1 0 {name=l62 sig_type=std_logic lab=VSS}
-T {0.25 pF; slows the code 0 loop more than the alpha 0.9 loop, for phase margin} 90 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 1040 0 0 {name=C2
-model=cap_cmim
-w=12.9u
-l=12.9u
-m=1
-spiceprefix=X
-}
-N 700 1010 700 980 {lab=OUTN}
-C {devices/lab_pin.sym} 700 980 3 0 {name=l63 sig_type=std_logic lab=OUTN}
-N 700 1070 700 1100 {lab=VSS}
-C {devices/lab_pin.sym} 700 1100 1 0 {name=l64 sig_type=std_logic lab=VSS}
-T {matched to c1} 790 1010 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 0 1100 1 0 {name=l64 sig_type=std_logic lab=VSS}
+T {matched to c1} 90 1010 0 0 0.2 0.2 {}
