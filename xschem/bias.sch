@@ -181,7 +181,7 @@ N 720 520 750 520 {lab=VDD}
 C {devices/lab_pin.sym} 750 520 2 0 {name=l38 sig_type=std_logic lab=VDD}
 T {replica of one ota half at 1/10: half the tail} 790 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 520 0 0 {name=M24
-l=0.3u
+l=0.25u
 w=32u
 ng=6
 m=1

@@ -34,7 +34,7 @@ N 20 0 50 0 {lab=VDD}
 C {devices/lab_pin.sym} 50 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
 T {tail 0.5 mA, 10.5x the vbp diode, weak inversion for headroom} 90 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M2
-l=0.3u
+l=0.25u
 w=320u
 ng=64
 m=1
@@ -49,9 +49,9 @@ N 720 -30 720 -60 {lab=TAIL}
 C {devices/lab_pin.sym} 720 -60 3 0 {name=l7 sig_type=std_logic lab=TAIL}
 N 720 0 750 0 {lab=TAIL}
 C {devices/lab_pin.sym} 750 0 2 0 {name=l8 sig_type=std_logic lab=TAIL}
-T {input pair near weak inversion for gm/id; l 0.3 for output resistance at 125 C} 790 -30 0 0 0.2 0.2 {}
+T {input pair near weak inversion for gm/id; l 0.25 trades gate capacitance against output resistance} 790 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=M3
-l=0.3u
+l=0.25u
 w=320u
 ng=64
 m=1
