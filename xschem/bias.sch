@@ -147,9 +147,9 @@ N 2120 260 2150 260 {lab=VDD}
 C {devices/lab_pin.sym} 2150 260 2 0 {name=l30 sig_type=std_logic lab=VDD}
 T {copy of the core current} 2190 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=M8
-l=1u
-w=14u
-ng=2
+l=0.5u
+w=7u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 750 780 2 0 {name=l54 sig_type=std_logic lab=VSS}
 T {sink cascode} 790 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 780 0 0 {name=M10
 l=0.5u
-w=20u
+w=19.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -264,10 +264,10 @@ N 1420 810 1420 840 {lab=VSS}
 C {devices/lab_pin.sym} 1420 840 1 0 {name=l57 sig_type=std_logic lab=VSS}
 N 1420 780 1450 780 {lab=VSS}
 C {devices/lab_pin.sym} 1450 780 2 0 {name=l58 sig_type=std_logic lab=VSS}
-T {controlled sink, diode through m25; 8 % over 1/10 centres vbref within 3 mV at the four corners} 1490 750 0 0 0.2 0.2 {}
+T {controlled sink, diode through m25; 5 % over 1/10 centres vbref within 2 mV at the four corners} 1490 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=M26
-l=1u
-w=5u
+l=0.5u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos

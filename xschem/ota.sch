@@ -68,8 +68,8 @@ N 1420 0 1450 0 {lab=TAIL}
 C {devices/lab_pin.sym} 1450 0 2 0 {name=l12 sig_type=std_logic lab=TAIL}
 T {matched to m2} 1490 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=M4
-l=1u
-w=50u
+l=0.5u
+w=25u
 ng=5
 m=1
 model=sg13_lv_nmos
@@ -102,8 +102,8 @@ N 20 260 50 260 {lab=VSS}
 C {devices/lab_pin.sym} 50 260 2 0 {name=l20 sig_type=std_logic lab=VSS}
 T {0.3 mA under common-mode control; l 0.5 keeps vctl at 0.4 pF a side} 90 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=M6
-l=1u
-w=50u
+l=0.5u
+w=25u
 ng=5
 m=1
 model=sg13_lv_nmos
