@@ -25,7 +25,9 @@ vinn inn_source 0 sin(0.6 {-tone/2} {ftone} 0 0 0)
 rinn inn_source inn 50
 
 * reset released at 20 ns, code pins and hold
-vclk clk_source 0 pulse(0 {dvdd} 0 100p 100p {0.5/fclk-100p} {1/fclk})
+* the cosimulated sequencer takes only rising clock edges, so the clock falls over the rest of the
+* period: two solver breakpoints per cycle instead of four, with the same 100 ps rising edge
+vclk clk_source 0 pwl(0 0 100p {dvdd} {1/fclk} 0) r=0
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 20n 0 20.1n {dvdd})
 rrst rst_source rst_n 50

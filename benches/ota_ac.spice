@@ -5,8 +5,8 @@ ota_ac: first-resonator ota and cmfb, differential and common-mode loop gain at 
 
 * transfer-phase network of one resonator half pair, code 0.9: cf, calpha and cs at the summing node
 .subckt network_alpha outp outn sump sumn vcm vcmx en vdd vss
-xtgp outp fbp en vdd vss swtg_l m=4
-xtgn outn fbn en vdd vss swtg_l m=4
+xtgp outp fbp en vss vdd vss swtg_l m=4
+xtgn outn fbn en vss vdd vss swtg_l m=4
 xcip fbp plp cap_cmim w={unit_side} l={unit_side} m=40
 xcin fbn pln cap_cmim w={unit_side} l={unit_side} m=40
 xswp sumn plp en vdd vss swn_l m=4
@@ -25,8 +25,8 @@ xr2n outn vcmx cap_cmim w=17.3u l=17.3u m=1
 
 * code 0: both alpha paths open, cs alone at the summing node
 .subckt network_zero outp outn sump sumn vcm vcmx en vdd vss
-xtgp outp fbp en vdd vss swtg_l m=4
-xtgn outn fbn en vdd vss swtg_l m=4
+xtgp outp fbp en vss vdd vss swtg_l m=4
+xtgn outn fbn en vss vdd vss swtg_l m=4
 xcip fbp plp cap_cmim w={unit_side} l={unit_side} m=40
 xcin fbn pln cap_cmim w={unit_side} l={unit_side} m=40
 xswp sumn plp en vdd vss swn_l m=4

@@ -23,7 +23,9 @@ rinp inp_source inp 50
 vinn inn_source 0 pwl(0 0.6 400n 0.6 400.1n 0.35)
 rinn inn_source inn 50
 
-vclk clk_source 0 pulse(0 {dvdd} 0 100p 100p {0.5/fclk-100p} {1/fclk})
+* the cosimulated sequencer takes only rising clock edges, so the clock falls over the rest of the
+* period: two solver breakpoints per cycle instead of four, with the same 100 ps rising edge
+vclk clk_source 0 pwl(0 0 100p {dvdd} {1/fclk} 0) r=0
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 100n 0 100.1n {dvdd})
 rrst rst_source rst_n 50
@@ -40,17 +42,20 @@ xdrv vdd 0
 + b_ph0 b_ph1 b_ph2 b_ph3 b_pe b_cp1 b_cp2 b_a1 b_a2 b_fv1 b_fv2 b_zc
 + b_ip1 b_in1 b_ip2 b_in2 b_d1p b_d1n b_d2p b_d2n
 + b_sp0 b_sp1 b_sp2 b_sp3 b_sn0 b_sn1 b_sn2 b_sn3 b_clr b_pl0 b_pl1 b_pl2 b_pl3
++ b_ph0_b b_ph1_b b_ph2_b b_ph3_b b_a1_b b_a2_b b_zc_b b_d1p_b b_d1n_b b_d2p_b b_d2n_b b_sp0_b b_sp1_b b_sp2_b b_sp3_b b_sn0_b b_sn1_b b_sn2_b b_sn3_b b_pl0_b b_pl1_b b_pl2_b b_pl3_b b_fv1_b b_fv2_b b_clr_b
 + drivers kdrv=2
 xr1 vdd 0 inp inn vrefp vrefn vcm vcmx r1p r1n r1sp r1sn vbp vbpc vbn vbns vbnc vbref
 + b_ph0 b_ph1 b_ph2 b_ph3 b_pe b_cp1 b_cp2 b_a1 b_a2 b_fv1 b_fv2 b_zc
 + b_ip1 b_in1 b_ip2 b_in2 b_d1p b_d1n b_d2p b_d2n
 + b_sp0 b_sp1 b_sp2 b_sp3 b_sn0 b_sn1 b_sn2 b_sn3 b_clr b_pl0 b_pl1 b_pl2 b_pl3
++ b_ph0_b b_ph1_b b_ph2_b b_ph3_b b_a1_b b_a2_b b_zc_b b_d1p_b b_d1n_b b_d2p_b b_d2n_b b_sp0_b b_sp1_b b_sp2_b b_sp3_b b_sn0_b b_sn1_b b_sn2_b b_sn3_b b_pl0_b b_pl1_b b_pl2_b b_pl3_b b_fv1_b b_fv2_b b_clr_b
 + resonator cu=70f ksw=4 kota=4
 
 * the second resonator's sampling capacitors load the output, as in the modulator
 xload vdd 0 r1p r1n vcm vcm vcm vcmx load_sp load_sn
 + b_ph0 b_ph1 b_ph2 b_ph3 b_pe b_a1 b_a2 b_zc b_ip1 b_in1 b_ip2 b_in2
 + b_d1p b_d1n b_d2p b_d2n b_sp0 b_sp1 b_sp2 b_sp3 b_sn0 b_sn1 b_sn2 b_sn3
++ b_ph0_b b_ph1_b b_ph2_b b_ph3_b b_a1_b b_a2_b b_zc_b b_d1p_b b_d1n_b b_d2p_b b_d2n_b b_sp0_b b_sp1_b b_sp2_b b_sp3_b b_sn0_b b_sn1_b b_sn2_b b_sn3_b
 + branch cu=17.5f ksw=1
 vloadp load_sp vcmx 0
 vloadn load_sn vcmx 0

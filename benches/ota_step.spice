@@ -29,8 +29,8 @@ xota sump sumn vctl vbp vbpc vbn vbns vbnc outp outn vdd vss ota m=4
 xcmfb outp outn vcm vbref p1 p2 vctl vdd vss cmfb m=4
 
 * integrating capacitor through its switches
-xtgp outp fbp vdd vdd vss swtg_l m=4
-xtgn outn fbn vdd vdd vss swtg_l m=4
+xtgp outp fbp vdd vss vdd vss swtg_l m=4
+xtgn outn fbn vdd vss vdd vss swtg_l m=4
 xcip fbp plp cap_cmim w={unit_side} l={unit_side} m=40
 xcin fbn pln cap_cmim w={unit_side} l={unit_side} m=40
 xswp sumn plp vdd vdd vss swn_l m=4

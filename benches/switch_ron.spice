@@ -17,8 +17,8 @@ vtl btl a 1m
 vts bts a 1m
 xnl a bnl vdd vdd vss swn_l
 xns a bns vdd vdd vss swn_s
-xtl a btl vdd vdd vss swtg_l
-xts a bts vdd vdd vss swtg_s
+xtl a btl vdd vss vdd vss swtg_l
+xts a bts vdd vss vdd vss swtg_s
 
 .control
 set num_threads=1

@@ -112,6 +112,30 @@ Transmission gates on shared complements
    late and slow; the centre at +0.9 moved from 0.9 % to 6 % off. Fix: the local inverters were
    kept, as the plan has them, and both resonators share one set of kit buffers.
 
+Whole-modulator runs at 0.7 CPU s per simulated ns
+   A 500 ns ring-down at +0.9 took 342 CPU s at typical. About 60 s went into an operating point
+   that failed gmin and source stepping and fell back to a transient one, and the rest into 5,128
+   equations with 1,252 capacitor and 1,100 MOS instances, reloaded about 24 times per clock period
+   because every corner of the 320 MHz bench clock is a solver breakpoint. Fix: each capacitor group
+   is one cap_cmim of exactly its units' capacitance and area, the transmission gates take their p
+   gate line from one kit inverter per line (inv_8 or inv_16, sized for the p gate area it carries,
+   on the buffered true line so that the p gate always follows the n gate), and the bench clock
+   keeps its 100 ps rising edge but falls over the rest of the period, because the sequencer takes
+   only rising edges. The circuit now has 3,018 equations, its operating point converges in dynamic
+   gmin stepping, and the clock costs two breakpoints per period instead of four (29 % fewer time
+   points in a 200 ns run, with every phase edge unchanged to 1 ps). The same ring-down, both runs
+   side by side from the same common-mode start, took 166 CPU s against 342 (0.33 against 0.68 CPU s
+   per ns), with the centre at 0.20 % and the radius at 0.993 against 0.42 % and 0.996.
+
+Ring-down at +0.9 lost after the converged operating point
+   With the operating point converged, R1's output common mode went to the rail after the clear
+   (centre 6.7 % off, radius 0.918), where the transient operating point had happened to leave it
+   at 0.6 V. The converged point leaves the CMFB capacitors holding 0.8 V instead of VCM - VBREF,
+   and the clear, which ties VCTL and the capacitors' gate plates to VBREF, then pours that charge
+   into VBREF, whose only load is 0.6 pF against 2.4 pF of CMFB capacitors in R1. VBREF fell from
+   0.25 V to 0.10 V and took 120 ns to come back half way, and the CMFB refresh then drove it
+   below ground. The fault is the weak VBREF node of item V1, not the new operating point.
+
 ngspice hung on a 34-bit port
    The Icarus shim of d_cosim keeps one 32-bit word per port. Fix: the lines leave the wrapper in
    two ports of 19 bits.

@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} -400 -160 0 0 {name=p1 lab=A}
 C {devices/iopin.sym} -400 -120 0 0 {name=p2 lab=B}
 C {devices/ipin.sym} -400 -80 0 0 {name=p3 lab=EN}
+C {devices/ipin.sym} -400 -60 0 0 {name=p6 lab=ENB}
 C {devices/iopin.sym} -400 -40 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 0 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
@@ -43,37 +44,4 @@ C {devices/lab_pin.sym} -60 260 0 0 {name=l12 sig_type=std_logic lab=ENB}
 N 20 260 50 260 {lab=VDD}
 C {devices/lab_pin.sym} 50 260 2 0 {name=l13 sig_type=std_logic lab=VDD}
 T {swtg_l ratio at a ninth of its width, 2.5 kohm worst at ss, 1.08 V, -40 C} 110 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3
-l=0.13u
-w=0.6u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-N 720 30 720 60 {lab=ENB}
-C {devices/lab_pin.sym} 720 60 1 0 {name=l14 sig_type=std_logic lab=ENB}
-N 720 -30 720 -60 {lab=VDD}
-C {devices/lab_pin.sym} 720 -60 3 0 {name=l15 sig_type=std_logic lab=VDD}
-N 680 0 640 0 {lab=EN}
-C {devices/lab_pin.sym} 640 0 0 0 {name=l16 sig_type=std_logic lab=EN}
-N 720 0 750 0 {lab=VDD}
-C {devices/lab_pin.sym} 750 0 2 0 {name=l17 sig_type=std_logic lab=VDD}
-T {twice the nmos for equal edges} 810 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 260 0 0 {name=M4
-l=0.13u
-w=0.3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-N 720 230 720 200 {lab=ENB}
-C {devices/lab_pin.sym} 720 200 3 0 {name=l18 sig_type=std_logic lab=ENB}
-N 720 290 720 320 {lab=VSS}
-C {devices/lab_pin.sym} 720 320 1 0 {name=l19 sig_type=std_logic lab=VSS}
-N 680 260 640 260 {lab=EN}
-C {devices/lab_pin.sym} 640 260 0 0 {name=l20 sig_type=std_logic lab=EN}
-N 720 260 750 260 {lab=VSS}
-C {devices/lab_pin.sym} 750 260 2 0 {name=l21 sig_type=std_logic lab=VSS}
-T {0.3 ns edge on the p gate at ss, -40 C} 810 230 0 0 0.2 0.2 {}
+T {ENB comes from the line's own kit inverter in the phase drivers} 110 350 0 0 0.2 0.2 {}
