@@ -1,0 +1,15 @@
+LAYOUT_BUILD := $(BUILD)/layout
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+all: layout
+
+layout: $(LAYOUT_BUILD)/ota.gds $(LAYOUT_BUILD)/cmfb.gds
+
+# the script writes both cells; it deletes them on an error, which is how a failure shows
+$(LAYOUT_BUILD)/ota.gds $(LAYOUT_BUILD)/cmfb.gds &: layout/ota_cmfb.tcl
+	@mkdir -p $(LAYOUT_BUILD)
+	LAYOUT_DIR=$(LAYOUT_BUILD) magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota_cmfb.tcl \
+	  < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1
+	@test -s $(LAYOUT_BUILD)/ota.gds && test -s $(LAYOUT_BUILD)/cmfb.gds \
+	  || { grep -v '^ *Generating' $(LAYOUT_BUILD)/magic.log | tail -20; exit 1; }
