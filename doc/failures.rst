@@ -141,3 +141,27 @@ Swapped DOUT pair not seen at alpha 0
    At alpha 0 a swapped pair moves the tone to its mirror 100 kHz away, inside the main lobe of a
    130-decision record, so the tone estimator cannot tell it. The test stays as a listed miss; the
    DOUT order is held by the sequencer bench.
+
+Layout
+------
+
+Pair and sinks drawn twice as wide
+   LVS found M2 to M7 at twice their width. A device drawn over two rows had its fingers shared
+   among its units in one row only, so each row drew all of them. Fix: the units of a device are
+   counted over every row of the cell.
+
+Metal2 spacing in the generator's devices
+   KLayout reported 412 Metal2 spacing errors (M2.b) inside the cells that the kit's generator drew
+   for L of 0.5 um and 1 um. At full coverage the source and drain vias come within 0.15 um of the
+   gate strip's Metal2; below L = 0.42 um the generator shortens them itself. Fix: source and drain
+   vias at 80 % coverage.
+
+Every via refused
+   The kit's via procedures read the box in internal units and printed "Via2 width must be at
+   least 0.2um" for each via while the script worked in microns. Vias placed on odd coordinates
+   also came out 5 nm narrow after snapping. Fix: the script switches to internal units around
+   those calls, and snaps a via's centre and its half sizes separately.
+
+Port labels moved to a via
+   Labels placed on a trunk where a bus joins it were moved by Magic from Metal4 to Via3. Fix: each
+   label sits on the trunk's free end.

@@ -1,7 +1,7 @@
 LAYOUT_BUILD := $(BUILD)/layout
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout
+.PHONY: layout layout-plots
 all: layout
 
 layout: $(LAYOUT_BUILD)/ota.gds $(LAYOUT_BUILD)/cmfb.gds
@@ -13,3 +13,8 @@ $(LAYOUT_BUILD)/ota.gds $(LAYOUT_BUILD)/cmfb.gds &: layout/ota_cmfb.tcl
 	  < /dev/null > $(LAYOUT_BUILD)/magic.log 2>&1
 	@test -s $(LAYOUT_BUILD)/ota.gds && test -s $(LAYOUT_BUILD)/cmfb.gds \
 	  || { grep -v '^ *Generating' $(LAYOUT_BUILD)/magic.log | tail -20; exit 1; }
+
+# pictures for the documents, drawn with KLayout's python module
+PYTHON_EXE ?= python3
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT_BUILD) doc/plots
