@@ -1,6 +1,3 @@
-# ota and cmfb drawn with the kit's device generators and hand-placed wires
-# run from the project root: magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc layout/ota_cmfb.tcl
-
 # device sizes and connections
 # kind, total width and length in um, fingers, then drain gate source body
 set devices(ota) {
@@ -63,9 +60,9 @@ set ports(ota) {INP INN VCTL VBP VBPC VBN VBNS VBNC OUTP OUTN VDD VSS}
 set ports(cmfb) {OUTP OUTN VCM VBREF P1 P2 VCTL VDD VSS}
 
 # floorplan
-# rows from top to bottom, each a list of units; a device's fingers are shared among its units
-# over: wires run in metal3 over the fingers, one gate net on each side
-# channel: wires run in a channel beside the row, every gate on one side
+# rows run from top to bottom and list their units, which share out each device's fingers
+# in an over row the wires run in metal3 across the fingers, with one gate net on each side
+# in a channel row they run in channels beside the row, and every gate faces one way
 set rows(ota) {
     {mode over units {M14 M15 M15 M14 M14 M15 M15 M14}}
     {mode over units {M12 M13 M13 M12 M12 M13 M13 M12}}
