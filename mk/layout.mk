@@ -1,7 +1,7 @@
 LAYOUT_BUILD := $(BUILD)/layout
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout-plots
+.PHONY: layout layout-plots extracted
 all: layout
 
 layout: $(LAYOUT_BUILD)/ota.gds $(LAYOUT_BUILD)/cmfb.gds
@@ -18,3 +18,15 @@ $(LAYOUT_BUILD)/ota.gds $(LAYOUT_BUILD)/cmfb.gds &: layout/ota_cmfb.tcl
 PYTHON_EXE ?= python3
 layout-plots: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_BUILD) doc/plots
+
+# extracted netlists for the modulator's benches, with each drawn transistor's fingers merged
+EXTRACTED := build/extracted
+all: extracted
+
+extracted: $(EXTRACTED)/ota_merged.spice $(EXTRACTED)/cmfb_merged.spice
+
+$(EXTRACTED)/ota.spice $(EXTRACTED)/cmfb.spice &: $(LAYOUT_BUILD)/ota.gds $(LAYOUT_BUILD)/cmfb.gds signoff/ota.toml
+	signoff extract signoff/ota.toml ota cmfb
+
+$(EXTRACTED)/%_merged.spice: $(EXTRACTED)/%.spice layout/merge_fingers.py
+	python3 layout/merge_fingers.py $< $@
