@@ -1,13 +1,8 @@
-"""Merge the fingers of each drawn transistor in an extracted netlist into one instance.
-
-Magic writes every gate stripe as its own transistor, so the drawn OTA has about 500 MOS instances
-where its schematic has 15, and the whole modulator would run at twice the cost. Fingers in
-parallel (same model, L, gate and bulk, and the same pair of channel nodes in either order) become
-one instance whose W, junction areas and perimeters are the sums and whose ng is the finger count,
-which keeps the kit's area-scaled mismatch of the whole device. Dummies with every terminal on one
-net carry no current and no capacitance between distinct nodes, so they are dropped. Parasitic
-capacitors and every other line pass unchanged.
-"""
+# Magic writes every gate stripe as its own transistor, about 500 instances for the drawn OTA where
+# its schematic has 15, which doubles the cost of a whole-modulator run. Parallel fingers become one
+# instance with summed W, areas and perimeters and ng set to the finger count, so the kit's
+# area-scaled mismatch stays that of the whole device. Dummies with every terminal on one net are
+# dropped.
 
 import re
 import sys
