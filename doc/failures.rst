@@ -126,6 +126,9 @@ Whole-modulator runs at 0.7 CPU s per simulated ns
    points in a 200 ns run, with every phase edge unchanged to 1 ps). The same ring-down, both runs
    side by side from the same common-mode start, took 166 CPU s against 342 (0.33 against 0.68 CPU s
    per ns), with the centre at 0.20 % and the radius at 0.993 against 0.42 % and 0.996.
+   Every run of the configuration then takes the KLU solver, which cut matrix factor and solve time
+   from 8.0 to 3.2 s in a 200 ns ring-down (13 % of the run) with the same time points and R1's
+   outputs within 0.3 mV. No bench of this configuration runs .noise, which KLU breaks.
 
 Ring-down at +0.9 lost after the converged operating point
    With the operating point converged, R1's output common mode went to the rail after the clear
