@@ -58,7 +58,7 @@ xr2 VDD VSS r1p r1n VCM VCM VCM VCMX r2p r2n r2sp r2sn vbp vbpc vbn vbns vbnc vb
 + b_ip1 b_in1 b_ip2 b_in2 b_d1p b_d1n b_d2p b_d2n
 + b_sp0 b_sp1 b_sp2 b_sp3 b_sn0 b_sn1 b_sn2 b_sn3 b_clr b_pl0 b_pl1 b_pl2 b_pl3
 + b_ph0_b b_ph1_b b_ph2_b b_ph3_b b_a1_b b_a2_b b_zc_b b_d1p_b b_d1n_b b_d2p_b b_d2n_b b_sp0_b b_sp1_b b_sp2_b b_sp3_b b_sn0_b b_sn1_b b_sn2_b b_sn3_b b_pl0_b b_pl1_b b_pl2_b b_pl3_b b_fv1_b b_fv2_b b_clr_b
-+ resonator cu=17.5f ksw=1 kota=1
++ resonator cu=17.5f ksw=1 kota=1 span=150
 xdac2 VDD VSS VCM VCM VREFP VREFN VCM VCMX r2sp r2sn
 + b_ph0 b_ph1 b_ph2 b_ph3 b_pe b_a1 b_a2 b_zc b_ip1 b_in1 b_ip2 b_in2
 + b_d1p b_d1n b_d2p b_d2n b_sp0 b_sp1 b_sp2 b_sp3 b_sn0 b_sn1 b_sn2 b_sn3

@@ -200,7 +200,7 @@ xs3n_s s3nt SP ph1 VDD VSS swn_s m={ksw}
 + ph0 ph1 ph2 ph3 pe cp1 cp2 a1 a2 fv1 fv2 zc ip1 in1 ip2 in2 d1p d1n d2p d2n
 + sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 clr pl0 pl1 pl2 pl3
 + ph0_b ph1_b ph2_b ph3_b a1_b a2_b zc_b d1p_b d1n_b d2p_b d2n_b sp0_b sp1_b sp2_b sp3_b sn0_b sn1_b sn2_b sn3_b pl0_b pl1_b pl2_b pl3_b fv1_b fv2_b clr_b
-+ cu=70f ksw=4 kota=4 trim=0.0015
++ cu=70f ksw=4 kota=4 trim=0.0015 span=300
 
 * ca serves p1 and cb p2; each moves to the other half on alternate uses, which gives -v[n-2]
 * the output plate opens one state after the summing plate, so its charge injection lands on a
@@ -272,6 +272,72 @@ xin VDD VSS XP XN RP RN VCM VCMX SP SN
 + sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3
 + ph0_b ph1_b ph2_b ph3_b a1_b a2_b zc_b d1p_b d1n_b d2p_b d2n_b sp0_b sp1_b sp2_b sp3_b sn0_b sn1_b sn2_b sn3_b
 + branch cu={cu} ksw={ksw}
+
+* estimated wire loads, 0.2 fF/um: each line crosses the array once, the summing nodes and the
+* outputs run its length, and the outputs also run to the next stage
+cw_ph0 ph0 VSS {0.2f*span}
+cw_ph1 ph1 VSS {0.2f*span}
+cw_ph2 ph2 VSS {0.2f*span}
+cw_ph3 ph3 VSS {0.2f*span}
+cw_pe pe VSS {0.2f*span}
+cw_cp1 cp1 VSS {0.2f*span}
+cw_cp2 cp2 VSS {0.2f*span}
+cw_a1 a1 VSS {0.2f*span}
+cw_a2 a2 VSS {0.2f*span}
+cw_fv1 fv1 VSS {0.2f*span}
+cw_fv2 fv2 VSS {0.2f*span}
+cw_zc zc VSS {0.2f*span}
+cw_ip1 ip1 VSS {0.2f*span}
+cw_in1 in1 VSS {0.2f*span}
+cw_ip2 ip2 VSS {0.2f*span}
+cw_in2 in2 VSS {0.2f*span}
+cw_d1p d1p VSS {0.2f*span}
+cw_d1n d1n VSS {0.2f*span}
+cw_d2p d2p VSS {0.2f*span}
+cw_d2n d2n VSS {0.2f*span}
+cw_sp0 sp0 VSS {0.2f*span}
+cw_sp1 sp1 VSS {0.2f*span}
+cw_sp2 sp2 VSS {0.2f*span}
+cw_sp3 sp3 VSS {0.2f*span}
+cw_sn0 sn0 VSS {0.2f*span}
+cw_sn1 sn1 VSS {0.2f*span}
+cw_sn2 sn2 VSS {0.2f*span}
+cw_sn3 sn3 VSS {0.2f*span}
+cw_clr clr VSS {0.2f*span}
+cw_pl0 pl0 VSS {0.2f*span}
+cw_pl1 pl1 VSS {0.2f*span}
+cw_pl2 pl2 VSS {0.2f*span}
+cw_pl3 pl3 VSS {0.2f*span}
+cw_ph0_b ph0_b VSS {0.2f*span}
+cw_ph1_b ph1_b VSS {0.2f*span}
+cw_ph2_b ph2_b VSS {0.2f*span}
+cw_ph3_b ph3_b VSS {0.2f*span}
+cw_a1_b a1_b VSS {0.2f*span}
+cw_a2_b a2_b VSS {0.2f*span}
+cw_zc_b zc_b VSS {0.2f*span}
+cw_d1p_b d1p_b VSS {0.2f*span}
+cw_d1n_b d1n_b VSS {0.2f*span}
+cw_d2p_b d2p_b VSS {0.2f*span}
+cw_d2n_b d2n_b VSS {0.2f*span}
+cw_sp0_b sp0_b VSS {0.2f*span}
+cw_sp1_b sp1_b VSS {0.2f*span}
+cw_sp2_b sp2_b VSS {0.2f*span}
+cw_sp3_b sp3_b VSS {0.2f*span}
+cw_sn0_b sn0_b VSS {0.2f*span}
+cw_sn1_b sn1_b VSS {0.2f*span}
+cw_sn2_b sn2_b VSS {0.2f*span}
+cw_sn3_b sn3_b VSS {0.2f*span}
+cw_pl0_b pl0_b VSS {0.2f*span}
+cw_pl1_b pl1_b VSS {0.2f*span}
+cw_pl2_b pl2_b VSS {0.2f*span}
+cw_pl3_b pl3_b VSS {0.2f*span}
+cw_fv1_b fv1_b VSS {0.2f*span}
+cw_fv2_b fv2_b VSS {0.2f*span}
+cw_clr_b clr_b VSS {0.2f*span}
+cw_sp SP VSS {0.2f*span}
+cw_sn SN VSS {0.2f*span}
+cw_op OP VSS {0.4f*span}
+cw_on ON VSS {0.4f*span}
 
 * amplifier; OP rises with SN - SP
 xota SN SP vctl VBP VBPC VBN VBNS VBNC OP ON VDD VSS ota m={kota}
