@@ -27,9 +27,9 @@ def timeline(n_phases):
     return time, clear, early
 
 
-def ringdown_file(path, frequency, radius, n_phases=40):
+def ringdown_file(path, frequency, radius, n_phases=40, late=0):
     time, clear, early = timeline(n_phases)
-    index = np.floor((time - START) / PHASE)
+    index = np.floor((time - START) / PHASE) - late
     omega = 2 * np.pi * frequency / loop.FS
     v = np.where(index >= 0, 0.1 * radius ** index * np.cos(omega * index + 0.4) + 0.05, 0.0)
     write(path, {"time": time, "clr": clear, "pe": early, "r1p": 0.6 + v / 2, "r1n": 0.6 - v / 2})
@@ -44,6 +44,15 @@ def test_ringdown_figures_from_a_waveform(tmp_path, alpha):
     assert abs(figures["centre_error_pct"] - 0.4) < 0.01
     assert abs(figures["radius"] - 0.993) < 1e-4
     assert figures["samples"] == 40
+    assert figures["quiet_samples"] == 0
+
+
+def test_late_ring_counts_its_quiet_samples(tmp_path):
+    path = tmp_path / "late.dat"
+    ringdown_file(path, loop.centre(0.9), 0.993, late=4)
+    figures = post.ringdown_figures(path, 0.9)
+    assert figures["quiet_samples"] == 4
+    assert abs(figures["centre_error_pct"]) < 0.01
 
 
 def tone_file(path, bits, swap=False):

@@ -11,6 +11,7 @@ from .loop import FS, centre
 
 OFFSET = 50e3
 SETTLE = 12
+KICK = 0.05
 
 
 def after_clear(columns):
@@ -50,6 +51,7 @@ def ringdown_figures(path, alpha):
     target = centre(alpha)
     return {
         "samples": len(v),
+        "quiet_samples": int(np.argmax(np.abs(v) > KICK * np.max(np.abs(v)))),
         "centre_mhz": frequency / 1e6,
         "centre_error_pct": abs(frequency - target) / target * 100,
         "radius": radius,
