@@ -4,10 +4,10 @@ set devices(ota) {
     M1  pmos 420 1    42 TAIL  VBP  VDD   VDD
     M2  pmos 320 0.25 64 FOLDN INP  TAIL  TAIL
     M3  pmos 320 0.25 64 FOLDP INN  TAIL  TAIL
-    M4  nmos 210 1    21 SINKP VBN  VSS   VSS
-    M5  nmos 210 1    21 SINKP VCTL VSS   VSS
-    M6  nmos 210 1    21 SINKN VBN  VSS   VSS
-    M7  nmos 210 1    21 SINKN VCTL VSS   VSS
+    M4  nmos 25  0.5  5  SINKP VBN  VSS   VSS
+    M5  nmos 185 0.5  37 SINKP VCTL VSS   VSS
+    M6  nmos 25  0.5  5  SINKN VBN  VSS   VSS
+    M7  nmos 185 0.5  37 SINKN VCTL VSS   VSS
     M8  nmos 200 0.5  40 FOLDP VBNS SINKP VSS
     M9  nmos 200 0.5  40 FOLDN VBNS SINKN VSS
     M10 nmos 120 0.5  24 OUTP  VBNC FOLDP VSS
@@ -50,10 +50,10 @@ set capacitors(ota) {
     C2 12.9 12.9 OUTN VSS
 }
 set capacitors(cmfb) {
-    C1 10 10 TOPP1 GATE1
-    C2 10 10 TOPN1 GATE1
-    C3 10 10 TOPP2 GATE2
-    C4 10 10 TOPN2 GATE2
+    C1 7 7 TOPP1 GATE1
+    C2 7 7 TOPN1 GATE1
+    C3 7 7 TOPP2 GATE2
+    C4 7 7 TOPN2 GATE2
 }
 
 set ports(ota) {INP INN VCTL VBP VBPC VBN VBNS VBNC OUTP OUTN VDD VSS}
