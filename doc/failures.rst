@@ -63,15 +63,116 @@ Sinks in triode at ss, -40 C
    at 200 um / 0.5 um per unit.
 
 Code 0 margin set by the switches
-   The code 0 phase margin is set largely by the on-resistance of the switches in series with Ci,
-   so a faster OTA trades directly against it. The output capacitors move that trade towards the
-   alpha 0.9 loop; the remaining miss stands in the pending list.
+   The code 0 phase margin is set largely by the switches in series with Ci, so a faster OTA
+   trades directly against it. With the switches of ota_ac replaced by 1 ohm resistors the margin
+   at ss, 1.08 V, -40 C reads 68.6 degrees against 53.5 with them. The output capacitors move the
+   trade towards the alpha 0.9 loop. Each attempt below is the ota_ac deck at ss, 1.08 V, -40 C
+   with one change to the final cell:
+
+   ================================================ ========== =======================
+   change                                           margin     alpha 0.9 crossover
+   ================================================ ========== =======================
+   none                                             53.5 deg   47.3 MHz
+   output branch 20 % wider, 20 % more current      54.3 deg   47.4 MHz
+   input pair 240 um instead of 320 um              53.7 deg   46.4 MHz
+   output capacitors 0.39 pF                        55.8 deg   45.0 MHz
+   output capacitors 0.60 pF                        59.0 deg   41.7 MHz
+   ================================================ ========== =======================
+
+   Only larger output capacitors approach 60 degrees, and they slow the alpha 0.9 loop in the same
+   proportion: with 0.60 pF the settling error of a copy of the ota_settle deck at ss, 1.08 V,
+   -40 C rose from 0.81 % to 1.14 %. They were not kept, and the row stays unmet. The drawn and
+   extracted cell reads 49.7 degrees at ss, 1.08 V, -40 C, as the drawn landed cell does, and 53 to
+   59 degrees elsewhere (``signoff sim`` of ota_ac).
+
+OTA settling at ss, 1.08 V, -40 C
+   The landed circuit read 2.04 % at 20 ns (``signoff sim`` of ota_settle). The parts were split
+   with one operating point of the OTA in the resonator's bias and copies of the ota_settle deck in
+   which one part at a time was made ideal. At the operating point the input pair gives 3.83 mS per
+   unit (15.3 mS in R1) at a gm/Id of 27, and each output branch carries 53 uA per unit.
+
+   ============================================= ===============
+   part removed                                  error at 20 ns
+   ============================================= ===============
+   none                                          2.04 %
+   CMFB reference and kick: VBREF ideal          0.93 %
+   summing-node switches (swn_l, swn_s) ideal    0.91 %
+   output transmission gates (swtg_l) ideal      0.32 %
+   every switch ideal                            0.31 %
+   the OTA's 0.25 pF output capacitors           0.77 %
+   ============================================= ===============
+
+   Rows three to six keep VBREF ideal and each removes one further part. Slewing plays no part in
+   this bench: the largest differential step at the OTA input is 10 mV. With every switch ideal the
+   loop still settles with a 4.4 ns time constant, where ota_ac reads a 47 MHz crossover (3.4 ns),
+   so the OTA's gm over its real load accounts for the last 0.31 %. The largest part, the CMFB
+   reference, was fixed by the VBREF replica described below. The output transmission gates come
+   next, and they belong to the resonator. Attempts on the OTA:
+
+   ====================================================== ===================== =================
+   change                                                 error at 20 ns        run
+   ====================================================== ===================== =================
+   stiff VBREF, sink mostly under CMFB control (kept)      0.81 %                copy of the deck
+   input pair l 0.3 um                                     0.97 %                ``signoff sim``
+   output capacitors 0.60 pF                               1.14 %                copy of the deck
+   ====================================================== ===================== =================
+
+   The tail current cannot grow much: the 0.24 mW left at typical would raise gm by about 8 %.
+   With the drawn OTA and CMFB in the current resonator, the final cell reads 0.68 % at
+   ss_1v08_m40c, 0.83 % at ss_1v08_125c, 0.21 % at tt_1v20_27c and 0.083 % at ff_1v32_125c
+   (``signoff sim`` of ota_settle). The row stays unmet.
+
+Gain short at 125 C
+   At 125 C the sink cascode and the sinks sit within 30 mV of saturation, and at ff the input pair
+   has 60 mV to spare, so the folding node's resistance, not the cascodes, sets the gain. Attempts,
+   each the ota_ac deck with one change to the final cell:
+
+   ================================== =========== =========== ====================
+   change                             tt, 125 C   ff, 125 C   code 0 margin, ss
+   ================================== =========== =========== ====================
+   none                               53.5 dB     50.7 dB     53.5 deg
+   input pair l 0.3 um                54.2 dB     51.5 dB     55.3 deg
+   input pair l 0.35 um               54.6 dB     52.0 dB     56.9 deg
+   output cascode l 0.8 um            54.5 dB     50.1 dB     49.1 deg
+   sink cascode l 0.8 um              52.8 dB     50.4 dB     47.1 deg
+   ================================== =========== =========== ====================
+
+   The longer input pair was kept for a while and dropped again: at 0.3 um it raised the settling
+   error at ss, 1.08 V, 125 C from 1.07 % to 1.34 % (``signoff sim`` of ota_settle), which moves
+   the centre at +0.9 far more than 0.7 dB of gain does. The 0.5 dB lost at typical, 125 C against
+   the landed 54.0 dB comes from the controlled sink's shorter channel. The final cell, drawn and
+   extracted, reads 53.6 dB at tt, 125 C, 54.0 dB at ss, 125 C and 50.9 dB at ff, 125 C
+   (``signoff sim`` of ota_ac). The row stays unmet.
 
 Output common mode 0.2 V high at ss, 1.08 V, 125 C
-   In the start-up bench both OTAs' outputs settle at 0.78 and 0.80 V instead of 0.60 V at ss,
-   1.08 V, 125 C, so the resonators work with saturated outputs there (ring-down at +0.9 12 % off).
-   ota_ac sets the CMFB's stored charge with a bench source and so does not see it. Not fixed yet;
-   the start-up row stands in the pending list with this figure.
+   In the start-up bench both OTAs' outputs settled at 0.78 and 0.80 V instead of 0.60 V (202 mV
+   of error), and at typical R1's output common mode needed about 100 ns after the clear to reach
+   0.6 V. The static VBREF error was only 12 mV. The fault was dynamic: each CMFB refresh dumps the
+   sensing set's common-mode charge on VBREF, and the replica diode carried 5 uA, so VBREF took
+   about 100 ns to recover against 9 pF of VCTL gates and 1.5 pF of CMFB capacitors. At ss,
+   1.08 V, 125 C the VBP line also slewed for about 1 us on 20 pF of OTA gates from one core
+   current, so the fixed half of the sink outran the sources after the clear, VCTL was driven
+   below ground, and the refresh then held VBREF near 0.05 V instead of 0.22 V. A copy of the
+   start-up deck with VBREF from an ideal source read 3.3 mV.
+
+   Fix: six sevenths of the sink follow VCTL (0.05 mA fixed, both parts at l 0.5 um), VBREF comes
+   from a replica of one OTA half at 1/10 whose diode carries 30 uA and so recovers within a few
+   nanoseconds, the VBP branch runs at four times the core current, and the CMFB capacitors are
+   75 fF for the common-mode phase margin. The drawn OTA and CMFB carry the same sizes. The clear
+   already holds both refresh lines high, so VCTL sits on VBREF during the clear and no sequencer
+   change was needed. With VBREF centred on the OTA's static need the running modulator still sat
+   8 to 14 mV low at all four corners, from the CMFB switches' charge, so the replica's sink is
+   19 % over a tenth of the OTA's and VBREF sits 8 to 12 mV under the need at every corner and
+   temperature of ota_ac. ``signoff sim`` of startup then reads:
+
+   ============== ============
+   corner         error
+   ============== ============
+   tt_1v20_27c    0.8 mV
+   ss_1v08_m40c   2.6 mV
+   ss_1v08_125c   4.8 mV
+   ff_1v32_125c   1.6 mV
+   ============== ============
 
 Comparator and switches
 -----------------------
@@ -137,7 +238,8 @@ Ring-down at +0.9 lost after the converged operating point
    and the clear, which ties VCTL and the capacitors' gate plates to VBREF, then pours that charge
    into VBREF, whose only load is 0.6 pF against 2.4 pF of CMFB capacitors in R1. VBREF fell from
    0.25 V to 0.10 V and took 120 ns to come back half way, and the CMFB refresh then drove it
-   below ground. The fault is the weak VBREF node of item V1, not the new operating point.
+   below ground. The fault is the weak VBREF node described under Output common mode 0.2 V high at
+   ss, 1.08 V, 125 C, not the new operating point.
 
 ngspice hung on a 34-bit port
    The Icarus shim of d_cosim keeps one 32-bit word per port. Fix: the lines leave the wrapper in
