@@ -250,7 +250,7 @@ C {devices/lab_pin.sym} 750 780 2 0 {name=l54 sig_type=std_logic lab=VSS}
 T {sink cascode} 790 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 780 0 0 {name=M10
 l=0.5u
-w=22u
+w=19.5u
 ng=4
 m=1
 model=sg13_lv_nmos
@@ -264,7 +264,7 @@ N 1420 810 1420 840 {lab=VSS}
 C {devices/lab_pin.sym} 1420 840 1 0 {name=l57 sig_type=std_logic lab=VSS}
 N 1420 780 1450 780 {lab=VSS}
 C {devices/lab_pin.sym} 1450 780 2 0 {name=l58 sig_type=std_logic lab=VSS}
-T {controlled sink, diode through m25; 19 % over 1/10 sets vbref 10 mV under the ota need, against the cmfb switch charge} 1490 750 0 0 0.2 0.2 {}
+T {controlled sink, diode through m25; 5 % over 1/10 centres vbref within 2 mV at the four corners} 1490 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=M26
 l=0.5u
 w=2.5u
