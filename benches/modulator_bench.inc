@@ -1,4 +1,4 @@
-* sources and loads around the whole modulator; the deck sets code1, code0, hold, tone and tstop
+* sources and loads around the whole modulator; the deck sets code1, code0, hold, tone, release and tstop
 .include spice/resonator.spice
 .include spice/modulator.spice
 .include benches/sequencer_cosim.spice
@@ -24,12 +24,14 @@ rinp inp_source inp 50
 vinn inn_source 0 sin(0.6 {-tone/2} {ftone} 0 0 0)
 rinn inn_source inn 50
 
-* reset released at 20 ns, code pins and hold
+* reset released after the wait, code pins and hold
 * the cosimulated sequencer takes only rising clock edges, so the clock falls over the rest of the
 * period: two solver breakpoints per cycle instead of four, with the same 100 ps rising edge
-vclk clk_source 0 pwl(0 0 100p {dvdd} {1/fclk} 0) r=0
+* the clock starts four periods before the reset is released, so a deck that holds reset pays no
+* clock edges for the wait
+vclk clk_source 0 pwl(0 0 100p {dvdd} {1/fclk} 0) td={release-4/fclk} r=0
 rclk clk_source clk 50
-vrst rst_source 0 pwl(0 0 20n 0 20.1n {dvdd})
+vrst rst_source 0 pwl(0 0 {release} 0 {release+0.1n} {dvdd})
 rrst rst_source rst_n 50
 vhold hold_source 0 {hold*dvdd}
 rhold hold_source hold 50

@@ -1,5 +1,5 @@
 tone of -6 dBFS 50 kHz above the centre at alpha 0.9, digitized by the whole modulator
-.param alpha=0.9 code1=0 code0=1 hold=0 tone=0.25
+.param alpha=0.9 code1=0 code0=1 hold=0 tone=0.25 release=20n
 .include benches/modulator_bench.inc
 .tran 1n 2.25u
 .control

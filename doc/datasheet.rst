@@ -57,7 +57,7 @@ VCM          in         0.60 V, output and input common mode (10 pF on chip)
 VCMX         in         0.30 V, summing-node level (10 pF on chip)
 IBIAS        in         10 uA into the pin, start-up of the bias
 CLK          in         320 MHz
-RST_N        in         asynchronous reset, active low
+RST_N        in         asynchronous reset, active low, at least 300 ns
 HOLD         in         holds both comparators, so R1 rings down with the loop open
 ALPHA[1:0]   in         code, see above
 DOUT[1:0]    out        DOUT0 is the p1 decision and DOUT1 the following p2 decision
@@ -84,6 +84,11 @@ a1, a2                       p1 or p2, alpha not 0   Cf and Calpha sampling
 lata, latb                   5-8, 13-0               comparator A in p1, B in p2
 clr                          reset and 100 ns after  summing nodes to VCMX, outputs to VCM
 ===========================  ======================  =============================================
+
+RST_N must be held low for at least 300 ns once the supplies and IBIAS are up. The clear ties
+VCTL of both OTAs and the CMFB gate plates to VBREF, and the VBREF replica needs about 250 ns to
+charge the 9 pF of controlled sink gates from wherever power-up left them. A shorter reset leaves
+the output common mode up to 0.4 V off for the first few periods after the clear.
 
 The decision registers load at the start of states 7 and 15, 6.25 ns after the latch edge. Every
 line is a flip-flop output, so no phase can glitch. The integrating capacitors' output plates are
