@@ -138,7 +138,8 @@ Second review
      - serious
      - A configuration of kind analog for the drawn OTA and CMFB, with ota_ac and ota_settle on its
        extracted netlist, and that netlist in both resonators.
-     - Pending (layout of the OTA and CMFB not built).
+     - signoff/ota.toml (DRC, LVS, ota_gain_drawn on the extracted block); the modulator's benches
+       simulate the extracted OTA and CMFB in both resonators.
    * - R3
      - The time order of the two DOUT bits was not defined, so a receiver could read the pair
        swapped and get the band mirrored.
@@ -146,3 +147,50 @@ Second review
      - DOUT0 is the p1 decision and DOUT1 the following p2 decision; the pair changes at the start
        of state 0 and is valid on the rising edge of DCLK.
      - Sequencer bench (DOUT order); tests/test_post.py reads the pair in time order.
+
+Review of the first circuit
+---------------------------
+
+The landed circuit was reviewed from its own runs. Each item names the run that showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ringdown_ap9 and startup at ss, 1.08 V, 125 C: the output common mode sat at 0.78 V, the
+       centre 15.8 % off, startup 202 mV. Each CMFB refresh dumped charge on a VBREF node that a
+       5 uA replica could not restore, and the fixed half of the sink outran the sources after
+       the clear.
+     - serious
+     - Six sevenths of the sink under VCTL, VBREF from a 1/10 replica of one OTA half with 30 uA
+       in its diode, VBP driven at four times the core current, VBREF on the OTA's need, and a
+       reset of at least 300 ns so that VBREF has charged VCTL before the clear ends.
+     - startup at the four corners (4.8 mV worst) and the crossed corners; ring_start rows.
+   * - V2
+     - ota_settle at ss, 1.08 V, -40 C: 2.04 % at 20 ns against 0.1 %; ota_ac: 53.9 deg margin
+       at the code 0 load, 51 dB gain at ff, 125 C.
+     - serious
+     - The settling time was split into its parts (failure notes). The CMFB reference was the
+       largest and is fixed by V1 (0.68 %). The output transmission gates and the OTA's gm over
+       its real load remain, and gain and margin miss after three recorded attempts each.
+     - ota_settle, ota_ac; pending rows ota_settling, ota_gain, ota_phase_margin and the centre
+       rows at the slow corners.
+   * - V3
+     - A 500 ns ring-down at typical cost 342 CPU s (0.68 CPU s per ns), and the landed CI run
+       took 112 minutes on 8 cores.
+     - serious
+     - One cap_cmim per capacitor group, transmission-gate p gates from one kit inverter per line,
+       a bench clock with two breakpoints per period, KLU, an operating point that converges or
+       none at all (power-up start), and merged fingers in the extracted OTA and CMFB.
+     - cpu_s_per_ns of every bench; the CI minutes in the README.
+   * - V4
+     - 4 of 17 held ring-downs started one four-state cycle late; one mismatch sample read 5.8 %.
+     - serious
+     - The output common mode was at the rail after the clear; fixed with V1 and the held reset.
+     - ring_start_ap9, _a0 and _am9 at every corner and over the mismatch run.

@@ -241,6 +241,32 @@ Ring-down at +0.9 lost after the converged operating point
    below ground. The fault is the weak VBREF node described under Output common mode 0.2 V high at
    ss, 1.08 V, 125 C, not the new operating point.
 
+Common mode thrown after the clear
+   With the stiffer VBREF replica and most of the sink under CMFB control, R1's output common mode
+   swung between 0.2 and 1.0 V for 150 ns after the clear, and the ring-down at +0.9 read 2.4 %
+   at typical on the drawn OTA (6.7 % with its schematic) and up to 7.5 % over the mismatch run,
+   where it had read 0.2 %. Two causes, both seen in one run with reset held for 1 us. VBREF was
+   set 10 mV under the OTA's need, and until the refresh has converged the CMFB passes a VBREF
+   error to the output about 12 times larger, because 75 fF of sensing capacitors face 9 pF of
+   VCTL gates. And the 20 ns reset of the benches left VCTL at its floating operating-point level,
+   so VBREF was still 55 mV high when the clear ended, where a held reset settles it in 250 ns.
+   Fix: VBREF back on the OTA's need (the replica ratio before the offset), a reset of at least
+   300 ns in the datasheet, and ring-down benches that start from power-up with reset held for
+   300 ns and the clock stopped. The common mode then stays within 15 mV of VCM after the clear
+   and the centre at +0.9 reads 0.51 % at typical (``signoff sim`` ringdown_ap9). The tone benches
+   keep the 20 ns reset, since they drop their first 12 decisions.
+
+Late-starting ring-down
+   4 of 17 held ring-downs of the landed circuit stayed quiet for their first four-state cycle, and
+   one mismatch sample then read 5.8 %. A run of this session shows the mechanism: with the output
+   common mode at 1.18 V after the clear, R1's differential output stayed within 0.4 mV for 90 ns
+   and rang only once the common mode came off the rail, one four-state cycle late. The transient
+   operating point of the landed benches left the CMFB plates and VCTL at a different charge in
+   each sample, so some samples started railed. Fix: as above. Every held ring-down now prints
+   quiet_samples, the samples between the clear and the kick, and the rows ring_start_ap9, _a0 and
+   _am9 hold it at one or less at every corner and in every mismatch sample. The clean-clone CI
+   run of 2026-12-20 read 0 in 35 of 36 runs and 1 at ss_1v08_m40c.
+
 ngspice hung on a 34-bit port
    The Icarus shim of d_cosim keeps one 32-bit word per port. Fix: the lines leave the wrapper in
    two ports of 19 bits.
