@@ -285,6 +285,34 @@ Missing lines after adding pl0 to pl3
    which the tools zero-extended, so the lines stayed low after reset. The bench reported 21,396
    failures. Fix: the terms added to the concatenation.
 
+Crossed corners
+---------------
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's
+ranges: ff at 1.08 V with 125 C and with -40 C (res, cap and hbt at bcs), ss at 1.08 V with -40 C
+and 125 C with res, cap and hbt at bcs, and ff at 1.32 V with 125 C and -40 C with them at wcs
+(a scratch configuration with these six corners and ``signoff sim``, 2026-12-20; drawn OTA and
+CMFB, everything else schematic).
+
+=====================  ==============  ===============  ============  ==============
+crossing               comparator ns   ota_ac gain dB   margin deg    settling %
+=====================  ==============  ===============  ============  ==============
+ff, 1.08 V, 125 C      0.50            52.1             44.3          0.140
+ff, 1.08 V, -40 C      0.52            61.0             42.5          0.110
+ss bcs, 1.08 V, -40 C  0.93            60.3             48.0          0.310
+ss bcs, 1.08 V, 125 C  0.84            53.0             54.1          0.319
+ff wcs, 1.32 V, 125 C  0.35            50.9             56.4          0.330
+ff wcs, 1.32 V, -40 C  0.32            61.3             58.6          0.113
+=====================  ==============  ===============  ============  ==============
+
+The start-up common-mode error read 8.8 to 13.3 mV at the six crossings (limit 20 mV), and the
+CMFB margin 62.8 to 85.2 degrees. Nothing stopped working. The OTA's phase margin is lowest at ff
+with 1.08 V (42.5 degrees), where the fast devices raise the crossover against the same switch
+resistance in series with Ci; gain and settling miss as at the locked corners. These misses are
+the rows ota_phase_margin, ota_gain and ota_settling, already pending, and stand as the pending
+entry crossed_corners. The ota_ac and comparator figures were taken before VBREF was moved back
+onto the OTA's need, which does not enter either bench.
+
 Measurements
 ------------
 
