@@ -299,19 +299,18 @@ crossing               comparator ns   ota_ac gain dB   margin deg    settling %
 =====================  ==============  ===============  ============  ==============
 ff, 1.08 V, 125 C      0.50            52.1             44.3          0.140
 ff, 1.08 V, -40 C      0.52            61.0             42.5          0.110
-ss bcs, 1.08 V, -40 C  0.93            60.3             48.0          0.310
-ss bcs, 1.08 V, 125 C  0.84            53.0             54.1          0.319
-ff wcs, 1.32 V, 125 C  0.35            50.9             56.4          0.330
+ss bcs, 1.08 V, -40 C  0.93            60.2             47.9          0.310
+ss bcs, 1.08 V, 125 C  0.84            53.0             54.0          0.319
+ff wcs, 1.32 V, 125 C  0.35            50.8             56.4          0.330
 ff wcs, 1.32 V, -40 C  0.32            61.3             58.6          0.113
 =====================  ==============  ===============  ============  ==============
 
 The start-up common-mode error read 8.8 to 13.3 mV at the six crossings (limit 20 mV), and the
-CMFB margin 62.8 to 85.2 degrees. Nothing stopped working. The OTA's phase margin is lowest at ff
+CMFB margin 60.7 to 85.1 degrees. Nothing stopped working. The OTA's phase margin is lowest at ff
 with 1.08 V (42.5 degrees), where the fast devices raise the crossover against the same switch
 resistance in series with Ci; gain and settling miss as at the locked corners. These misses are
 the rows ota_phase_margin, ota_gain and ota_settling, already pending, and stand as the pending
-entry crossed_corners. The ota_ac and comparator figures were taken before VBREF was moved back
-onto the OTA's need, which does not enter either bench.
+entry crossed_corners.
 
 Measurements
 ------------
