@@ -1,7 +1,10 @@
 tone of -6 dBFS 50 kHz above the centre at alpha -0.9, digitized by the whole modulator
-.param alpha=-0.9 code1=1 code0=1 hold=0 tone=0.25 release=20n
+.param alpha=-0.9 code1=1 code0=1 hold=0 tone=0.25 release=300n
 .include benches/modulator_bench.inc
-.tran 1n 2.25u
+* the run starts from zero with the supplies up, as at power-up, and holds reset for 300 ns: at
+* ss_1v08_m40c the operating point search loops between the comparators' latches and the
+* sequencer's inputs until ngspice gives up
+.tran 1n 2.53u uic
 .control
 run
 set wr_singlescale
@@ -16,7 +19,7 @@ let r1n = v(xip.r1n)
 let r2p = v(xip.r2p)
 let r2n = v(xip.r2n)
 wrdata tone.dat clr pe dclk dout0 dout1 r1p r1n r2p r2n
-let sim_time_ns = 2250
+let sim_time_ns = 2530
 print sim_time_ns
 rusage time
 .endc

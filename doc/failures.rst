@@ -253,8 +253,14 @@ Common mode thrown after the clear
    Fix: VBREF back on the OTA's need (the replica ratio before the offset), a reset of at least
    300 ns in the datasheet, and ring-down benches that start from power-up with reset held for
    300 ns and the clock stopped. The common mode then stays within 15 mV of VCM after the clear
-   and the centre at +0.9 reads 0.51 % at typical (``signoff sim`` ringdown_ap9). The tone benches
-   keep the 20 ns reset, since they drop their first 12 decisions.
+   and the centre at +0.9 reads 0.51 % at typical (``signoff sim`` ringdown_ap9).
+
+Tone run aborted at ss, 1.08 V, -40 C
+   With VBREF back on the OTA's need, tone_a0 at ss_1v08_m40c stopped with "Too many iterations
+   without convergence" after 46 rounds of the operating point: each round settled the analog
+   side, the comparators' latch outputs sat near the bridge threshold, and the sequencer's inputs
+   changed again. Fix: the tone benches start from power-up with reset held for 300 ns, as the
+   ring-down benches do, so no operating point is searched.
 
 Late-starting ring-down
    4 of 17 held ring-downs of the landed circuit stayed quiet for their first four-state cycle, and
