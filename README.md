@@ -25,8 +25,9 @@ plan is in doc/design_review.rst and the design failures met on the way in doc/f
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-20 (`bash .ci/run`, commit "Crossed corners recorded
-in the failure notes"), unless the run column names another. Source "drawn" means the OTA and CMFB
+Figures from the second clean-clone CI run of 2026-12-20 (`bash .ci/run`, commit "Tone benches
+start from power-up with reset held 300 ns"); the first run gave the same ring-down, OTA and
+comparator figures. Source "drawn" means the OTA and CMFB
 are simulated from their extracted layout (fingers merged) in both resonators, with every other
 block from its schematic; no other block is drawn yet.
 
@@ -46,12 +47,12 @@ block from its schematic; no other block is drawn yet.
 | cmfb_phase_margin | 45 deg | 56.3 deg worst (ss -40 C) | drawn | CI | met |
 | ota_settling | 0.1 % | 0.17 % tt; 0.71 % ss -40 C; 0.88 % ss 125 C; 0.087 % ff 125 C | drawn | CI | pending |
 | comparator_resolve | 3 ns | 0.93 ns worst (ss -40 C) | schematic | CI | met |
-| main_a0_typical | 0.5 dB | 0.011 dB tt | drawn | CI | met |
-| main_ap9_typical | 0.5 dB | 0.077 dB tt | drawn | CI | met |
-| main_am9_typical | 0.5 dB | 1.05 dB tt | drawn | CI | pending |
-| main_a0 | 0.5 dB, every corner | 0.011 dB tt; SSM40 ss -40 C; 0.077 dB ss 125 C; 0.17 dB ff 125 C | drawn | CI | met |
-| startup | 20 mV | 9.8 mV tt; 11.5 mV ss -40 C; STARTUP_REST | drawn | CI | met |
-| power | 5.2 mW | POWER | drawn OTA and CMFB, sequencer's gate netlist | CI | met |
+| main_a0_typical | 0.5 dB | 0.077 dB tt | drawn | CI | met |
+| main_ap9_typical | 0.5 dB | 0.43 dB tt | drawn | CI | met |
+| main_am9_typical | 0.5 dB | 0.85 dB tt | drawn | CI | pending |
+| main_a0 | 0.5 dB, every corner | 0.077 dB tt; 0.12 dB ss -40 C; 0.13 dB ss 125 C; 0.34 dB ff 125 C | drawn | CI | met |
+| startup | 20 mV | 9.8 mV tt; 11.5 mV ss -40 C; 7.6 mV ss 125 C; 14.4 mV ff 125 C | drawn | CI | met |
+| power | 5.2 mW | 4.96 mW tt | drawn OTA and CMFB, sequencer's gate netlist | CI | met |
 | sndr_a0, _ap9, _am9 and mismatch rows | 66, 62, 62 dB | not built | model | | pending |
 | sndr_a0_stretch | 72 dB | not built | model | | stretch, gates nothing |
 | model_agreement | 0.3 % | not built | model | | pending |
@@ -109,4 +110,28 @@ read_slang, Magic with the kit's device generators, and Python 3.11 with NumPy a
 
 ## CI time
 
-CI_TIME
+Two whole CI runs were made on clean clones in this session (`bash .ci/run` with an empty HOME,
+CI=true, 8 cores). The first, at commit "Crossed corners recorded in the failure notes", took
+43 minutes of wall time and 278 CPU minutes. Its tone run at ss_1v08_m40c lost 27 CPU minutes in
+an operating point that never converged before it stopped (failure notes, Tone run aborted). The
+second, at commit "Tone benches start from power-up with reset held 300 ns", took 41 minutes of
+wall time and 278 CPU minutes.
+
+| bench | runs | CPU minutes (second run) | CPU s per simulated ns at typical |
+|---|---|---|---|
+| ringdown_ap9, _a0, _am9 | 36 | 111 | 0.22 to 0.26 |
+| tone_a0, _ap9, _am9 | 6 | 110 | 0.42 to 0.46 |
+| startup | 4 | 31 | 0.43 |
+| ip (sequencer's gate netlist) | 1 | 8 | 2.2 |
+| ota_settle (one resonator) | 4 | 5 | 0.10 |
+| ota_ac, comparator, sequencer benches, faults, the ota configuration and the build | | 13 | |
+
+The ring-down benches meet the target of 0.3 CPU s per simulated ns at typical; the tone and
+start-up benches, whose loop and comparators run through the whole record, do not. The whole run
+is over the budget of 240 CPU minutes, and on a machine with two cores it would take about 140
+minutes, over the 120-minute limit. It stands in signoff/pending as ci_time. The first run ended
+with SIGNOFF FAIL for the modulator (a pending row with nothing failing under it, and the aborted
+tone run); the second ended with SIGNOFF OPEN for both configurations, and `.ci/run` exited 0.
+The cost before this work was 0.68 CPU s per ns for a 500 ns ring-down at typical, against 0.33
+with the capacitor groups, the complementary switch lines and the rising-edge clock from the same
+start (failure notes, Whole-modulator runs at 0.7 CPU s per simulated ns).
