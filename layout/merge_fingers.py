@@ -20,7 +20,7 @@ def number(text):
 
 
 def merge(lines):
-    out, groups, order = [], OrderedDict(), []
+    out, groups = [], OrderedDict()
     kept = dropped = 0
     for line in lines:
         fields = line.split()
@@ -58,7 +58,7 @@ def merge(lines):
 
 def emit(groups):
     lines = []
-    for (model, length, gate, bulk, _), group in groups.items():
+    for (model, _, gate, bulk, _), group in groups.items():
         params = dict(group["params"])
         for name in SUMMED:
             if name in params:

@@ -55,6 +55,12 @@ def tone_amplitude(bits, frequency, fs, least=64):
     return 2 * abs(correlation) / window.sum()
 
 
+def kick(v):
+    """Index of the first sample above 5 % of the record's peak."""
+    v = np.asarray(v, dtype=float)
+    return int(np.argmax(np.abs(v) > 0.05 * np.max(np.abs(v))))
+
+
 def ringdown(v, fs, least=10):
     """Centre frequency and pole radius per sample of a resonator ring-down.
 
@@ -66,7 +72,7 @@ def ringdown(v, fs, least=10):
     peak = np.max(np.abs(v))
     if peak == 0:
         raise EstimatorError("ring-down: the record does not ring")
-    v = _samples(v[np.argmax(np.abs(v) > 0.05 * peak):], least, "ring-down after the kick")
+    v = _samples(v[kick(v):], least, "ring-down after the kick")
     d = v[2:] - v[:-2]
     if np.max(np.abs(d)) == 0:
         raise EstimatorError("ring-down: the record does not ring")

@@ -6,12 +6,11 @@ import sys
 import numpy as np
 
 from . import runtime, waveform
-from .estimators import EstimatorError, ringdown, tone_amplitude
+from .estimators import EstimatorError, kick, ringdown, tone_amplitude
 from .loop import FS, centre
 
 OFFSET = 50e3
 SETTLE = 12
-KICK = 0.05
 
 
 def after_clear(columns):
@@ -51,7 +50,7 @@ def ringdown_figures(path, alpha):
     target = centre(alpha)
     return {
         "samples": len(v),
-        "quiet_samples": int(np.argmax(np.abs(v) > KICK * np.max(np.abs(v)))),
+        "quiet_samples": kick(v),
         "centre_mhz": frequency / 1e6,
         "centre_error_pct": abs(frequency - target) / target * 100,
         "radius": radius,
