@@ -6,6 +6,9 @@ ring-down of the first resonator at alpha -0.9, loop held open
 * VBREF replica needs about 250 ns to charge 9 pF of VCTL gates through the clear
 .tran 1n 0.78u uic
 .control
+* ngspice drops trtol from 7 to 1 for any A device; the sequencer's bridges need no more than
+* the analog default (Design failures, Time step cut sevenfold by the bridges)
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

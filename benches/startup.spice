@@ -42,6 +42,9 @@ xloadc dclk_load dclk dvdd 0 sg13g2_buf_1
 .save v(xip.r1p) v(xip.r1n) v(xip.r2p) v(xip.r2n)
 .tran 1n 1.08u
 .control
+* ngspice drops trtol from 7 to 1 for any A device; the sequencer's bridges need no more than
+* the analog default (Design failures, Time step cut sevenfold by the bridges)
+set xtrtol=7
 run
 let cm1 = (v(xip.r1p) + v(xip.r1n)) / 2
 let cm2 = (v(xip.r2p) + v(xip.r2n)) / 2

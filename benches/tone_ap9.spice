@@ -6,6 +6,9 @@ tone of -6 dBFS 50 kHz above the centre at alpha 0.9, digitized by the whole mod
 * sequencer's inputs until ngspice gives up
 .tran 1n 2.53u uic
 .control
+* ngspice drops trtol from 7 to 1 for any A device; the sequencer's bridges need no more than
+* the analog default (Design failures, Time step cut sevenfold by the bridges)
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -231,6 +231,32 @@ Whole-modulator runs at 0.7 CPU s per simulated ns
    from 8.0 to 3.2 s in a 200 ns ring-down (13 % of the run) with the same time points and R1's
    outputs within 0.3 mV. No bench of this configuration runs .noise, which KLU breaks.
 
+Time step cut sevenfold by the bridges
+   Every run with the cosimulated sequencer printed "Reducing trtol to 1 for xspice 'A' devices":
+   with any XSPICE device in the circuit, ngspice lowers the truncation-error tolerance of the
+   whole circuit from its default of 7 to 1, so the analog side took steps seven times tighter
+   than a plain analog run. ``.option trtol`` cannot undo it; only the control variable xtrtol
+   can. The bridges' output ramps are breakpoints of their own and need no tighter control. Fix:
+   the ring-down, tone and start-up decks set xtrtol to 7 before the run. Side by side in copies
+   of the ring-down deck at alpha 0, typical, 780 ns:
+
+   ======================= ============ ============ ==============
+   figure                  trtol 1      trtol 7      with the tone
+   ======================= ============ ============ ==============
+   CPU s                   157          100          204 to 123
+   accepted time points    4,783        3,594        5,755 to 4,048
+   rejected time points    778          269          1,154 to 355
+   centre error            0.2598 %     0.2599 %
+   radius                  0.99568      0.99565
+   R1 samples, worst diff               0.25 mV      0.52 mV
+   ======================= ============ ============ ==============
+
+   R1's 15 sampled outputs differ by at most 0.25 mV of a 130 mV peak, and by 0.52 mV of 221 mV
+   with a tone, below the Newton tolerance of 1.2 mV at reltol 2e-3. The whole tone run at alpha 0
+   took 639 CPU s against 1,053 in the clean-clone CI run (0.25 against 0.42 CPU s per ns), and its
+   first 77 of 86 decisions are those of that run. ota_settle keeps trtol 1: its figure is an
+   error of 0.1 % of the step, and it costs 5 CPU minutes in CI.
+
 Ring-down at +0.9 lost after the converged operating point
    With the operating point converged, R1's output common mode went to the rail after the clear
    (centre 6.7 % off, radius 0.918), where the transient operating point had happened to leave it
