@@ -29,6 +29,35 @@ OTA too slow in the real loop
    with a higher gm/Id and 0.25 pF on each output for the code 0 margin. The centre error at +0.9
    fell to 0.04 % at typical.
 
+Centre at +-0.9 lost at ss, 1.08 V
+   The ring-down at +0.9 reads 13.3 % at ss_1v08_m40c and 11.3 % at ss_1v08_125c, against 0.5 % at
+   typical, and its radius rises above 1. Each run below is ``signoff sim`` of ringdown_ap9 at
+   ss_1v08_m40c, on a copy of the project with one change; the first four are diagnostics, the
+   rest attempts at a fix:
+
+   ========================================================= ========== ==========
+   run                                                       centre     radius
+   ========================================================= ========== ==========
+   landed circuit                                            13.28 %    1.0022
+   vdd and dvdd at 1.2 V (``--at``)                          2.06 %     0.9995
+   at 27 C (``--at``)                                        9.70 %     1.0015
+   switch drivers alone on 1.2 V, the rest at 1.08 V         4.55 %     0.9939
+   attempt: swtg_l 1.5 times wider                           12.31 %    0.9993
+   attempt: swtg_l 2 times wider                             12.98 %    0.9987
+   attempt: swtg_s 2 times wider                             14.48 %    1.0034
+   attempt: drivers at m=4 instead of 2                      13.19 %    1.0024
+   attempt: bias resistor 30.8 um, about 8 % more current    10.98 %    0.9999
+   ========================================================= ========== ==========
+
+   The supply sets the error, and most of it acts through the level on the switch gates, not
+   through the drivers' strength or the gates' width: at ss, 1.08 V, -40 C both thresholds of a
+   transmission gate add up to about the supply, and swtg_l reads 656 ohm per unit at 0.6 V
+   against 267 ohm at 1.2 V (a dc sweep of the cell). Wider gates add as much junction
+   capacitance on the outputs as they take away resistance, and more current costs power that the
+   5.2 mW row does not have (4.96 mW at typical). None was kept. A switch whose gate is driven
+   above the supply (a bootstrapped gate on the outputs' and VCM's plates) is the fix the figures
+   point to; the plan has none, and the row stays unmet with the landed figures.
+
 Kit buffers with a multiplier would not parse under signoff
    Instances such as ``sg13g2_buf_4 m={kdrv}`` stopped ngspice with "0 formal but 1 actual params"
    once the standard cells were also listed in the configuration's spice includes, which defined
@@ -256,6 +285,14 @@ Time step cut sevenfold by the bridges
    took 639 CPU s against 1,053 in the clean-clone CI run (0.25 against 0.42 CPU s per ns), and its
    first 77 of 86 decisions are those of that run. ota_settle keeps trtol 1: its figure is an
    error of 0.1 % of the step, and it costs 5 CPU minutes in CI.
+
+   The cosimulated sequencer then drove its lines 10 ps after the clock's threshold, so each
+   clock edge set four breakpoints within 160 ps. With 150 ps, the lines cross mid-supply about
+   200 ps after the clock, as the kit's sg13g2_dfrbpq_1 does at typical into a buf_4 (213 and
+   230 ps in a transient of the cell), and the start-up run at typical took 278 CPU s against
+   314 with the same figure (9.75 against 9.78 mV). ota_settle then finds three phases with a
+   step of 50 mV or more after its input step instead of two, and reads 0.25 % instead of 0.17 %
+   at typical as the worst of them.
 
 Ring-down at +0.9 lost after the converged operating point
    With the operating point converged, R1's output common mode went to the rail after the clear
