@@ -98,17 +98,18 @@ cannot change the stored state.
 Resonator
 ---------
 
-=================  ===============  ===============  =====================================
-element            R1 (70 fF)       R2 (17.5 fF)     function
-=================  ===============  ===============  =====================================
-Ca, Cb             40 units         40 units         integrating, moved between halves
-Cf1, Cf2           72 units         72 units         2 alpha Ci, sampled output
-Calpha1, Calpha2   9 units          9 units          alpha b1 Ci (R1), alpha c1 Ci (R2)
-Cs1 to Cs4         10 units         10 units         b1 Ci (R1), c1 Ci (R2)
-DAC (R2 only)      none             9 and 10 units   alpha a2 Ci and a2 Ci, on 8.75 fF units
-OTA                m = 4            m = 1            0.7 mA per unit
-=================  ===============  ===============  =====================================
+=================  =================  =================  =======================================
+element            R1 (70 fF)         R2 (17.5 fF)       function
+=================  =================  =================  =======================================
+Ca, Cb             40 units           40 units           integrating, moved between halves
+Cf1, Cf2           72 units + 0.3 %   72 units + 0.3 %   2 alpha Ci, sampled output
+Calpha1, Calpha2   9 units            9 units            alpha b1 Ci (R1), alpha c1 Ci (R2)
+Cs1 to Cs4         10 units           10 units           b1 Ci (R1), c1 Ci (R2)
+DAC (R2 only)      none               9 and 10 units     alpha a2 Ci and a2 Ci, on 8.75 fF units
+OTA                m = 4              m = 1              0.7 mA per unit
+=================  =================  =================  =======================================
 
-Every unit is its own cap_cmim instance. The sign of alpha is taken on the summing-node side of the
-Calpha and Cf paths, so the DAC selection keeps its sign. At code 0 the alpha paths are opened and
-their plates tied to VCM and VCMX.
+Each group is one cap_cmim of its units' capacitance and area. Cf carries 0.3 % over its 72 units,
+which cancels the shift of alpha from the OTA's finite gain and settling at typical. The sign of
+alpha is taken on the summing-node side of the Calpha and Cf paths, so the DAC selection keeps its
+sign. At code 0 the alpha paths are opened and their plates tied to VCM and VCMX.

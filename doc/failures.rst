@@ -29,6 +29,26 @@ OTA too slow in the real loop
    with a higher gm/Id and 0.25 pF on each output for the code 0 margin. The centre error at +0.9
    fell to 0.04 % at typical.
 
+Alpha short at every corner
+   With the drawn OTA the clean-clone CI run read the centre at +0.9 high and the centre at -0.9
+   low at all four corners (2.886 and 17.001 MHz at typical, 2.919 and 16.899 MHz at
+   ff_1v32_125c): the 2 alpha term was short of its value in both signs, and the 0.15 % trim on
+   Cf no longer covered the drawn OTA's gain and settling. One mismatch sample read 1.19 % at +0.9.
+   Fix: the trim is 0.3 %. ``signoff sim`` of the ring-downs, landed trim against 0.3 %:
+
+   ============================ ============ ============
+   run                          0.15 %       0.3 %
+   ============================ ============ ============
+   centre_ap9, typical          0.49 %       0.14 %
+   centre_ap9, ff_1v32_125c     1.64 %       0.93 %
+   centre_am9, typical          0.75 %       0.64 %
+   centre_am9, ff_1v32_125c     1.34 %       1.23 %
+   centre_ap9, 8 samples        1.19 %       0.69 %
+   ============================ ============ ============
+
+   The first column at ff and the samples is from that CI run. The centre at -0.9 moves six times
+   less per unit of alpha than the centre at +0.9, so most of its error is not the alpha ratio.
+
 Centre at +-0.9 lost at ss, 1.08 V
    The ring-down at +0.9 reads 13.3 % at ss_1v08_m40c and 11.3 % at ss_1v08_125c, against 0.5 % at
    typical, and its radius rises above 1. Each run below is ``signoff sim`` of ringdown_ap9 at
@@ -57,6 +77,27 @@ Centre at +-0.9 lost at ss, 1.08 V
    5.2 mW row does not have (4.96 mW at typical). None was kept. A switch whose gate is driven
    above the supply (a bootstrapped gate on the outputs' and VCM's plates) is the fix the figures
    point to; the plan has none, and the row stays unmet with the landed figures.
+
+Tone at -0.9 read 1 dB high
+   tone_am9 at typical reads the -6 dBFS tone at -5.06 dBFS (0.96 dB, limit 0.5 dB), and R1 swings
+   to 0.47 V peak where it swings 0.34 V at alpha 0. The behavioural loop of tis, over the same 74
+   decisions after the first 12 and 16 phases of the tone, reads within 0.16 dB at -0.9 and
+   within 0.46 dB with its centre 0.9 % low, and swings R1 alike at the three codes, so neither the
+   short record nor the centre's shift accounts for it. Attempts, each ``signoff sim`` of tone_am9
+   at typical on a copy of the project with one change:
+
+   ==================================== ==========
+   change                               error
+   ==================================== ==========
+   none                                 0.96 dB
+   swtg_l 1.5 times wider               1.01 dB
+   drivers at m=4 instead of 2          0.93 dB
+   bias resistor 30.8 um (+8 % current) 0.99 dB
+   Cf trim 0.3 % (kept)                 0.98 dB
+   ==================================== ==========
+
+   R1 swinging about 40 % more than at alpha 0 points at a gain ahead of the loop near fs/2 rather
+   than in it, but the cause is not found. The row stays unmet.
 
 Kit buffers with a multiplier would not parse under signoff
    Instances such as ``sg13g2_buf_4 m={kdrv}`` stopped ngspice with "0 formal but 1 actual params"
