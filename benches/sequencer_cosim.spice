@@ -37,7 +37,6 @@ asequencer_out [
 
 .model sequencer_adc adc_bridge (in_low={0.5*dvdd} in_high={0.5*dvdd} rise_delay=1p fall_delay=1p)
 * signoff expands $ROOT to the project's root
-* 150 ps and the 100 ps ramp put each line 200 ps after the clock, as the kit flop gives at typical
-.model sequencer_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_cosim.vvp"] delay=150p)
+.model sequencer_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/sequencer/sequencer_cosim.vvp"] delay=10p)
 .model sequencer_dac dac_bridge (out_low=0 out_high={dvdd} out_undef={0.5*dvdd} input_load=1f t_rise=100p t_fall=100p)
 .ends sequencer

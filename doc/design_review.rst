@@ -187,9 +187,8 @@ The landed circuit was reviewed from its own runs. Each item names the run that 
      - serious
      - One cap_cmim per capacitor group, transmission-gate p gates from one kit inverter per line,
        a bench clock with two breakpoints per period, KLU, an operating point that converges or
-       none at all (power-up start), merged fingers in the extracted OTA and CMFB, the analog
-       trtol of 7 that ngspice drops for the sequencer's bridges, and the sequencer's lines 200 ps
-       after the clock, as the kit flop drives them.
+       none at all (power-up start), merged fingers in the extracted OTA and CMFB, and the analog
+       trtol of 7 that ngspice drops for the sequencer's bridges.
      - cpu_s_per_ns of every bench; the CI minutes in the README.
    * - V4
      - 4 of 17 held ring-downs started one four-state cycle late; one mismatch sample read 5.8 %.

@@ -327,13 +327,13 @@ Time step cut sevenfold by the bridges
    first 77 of 86 decisions are those of that run. ota_settle keeps trtol 1: its figure is an
    error of 0.1 % of the step, and it costs 5 CPU minutes in CI.
 
-   The cosimulated sequencer then drove its lines 10 ps after the clock's threshold, so each
-   clock edge set four breakpoints within 160 ps. With 150 ps, the lines cross mid-supply about
-   200 ps after the clock, as the kit's sg13g2_dfrbpq_1 does at typical into a buf_4 (213 and
-   230 ps in a transient of the cell), and the start-up run at typical took 278 CPU s against
-   314 with the same figure (9.75 against 9.78 mV). ota_settle then finds three phases with a
-   step of 50 mV or more after its input step instead of two, and reads 0.25 % instead of 0.17 %
-   at typical as the worst of them.
+   Moving the cosimulated sequencer's lines from 10 ps to 150 ps after the clock's threshold, so
+   that they cross mid-supply about 200 ps after the clock as the kit's sg13g2_dfrbpq_1 does at
+   typical (213 and 230 ps in a transient of the cell into a buf_4), cut another 6 % of the
+   iterations. In the clean-clone CI run of that commit tone_ap9 at typical then stopped at
+   1.947 us with "Timestep too small", in a period where no line changed. A copy of that run
+   stopped at the same time again, and the same copy with 10 ps ran to the end. The delay is back
+   at 10 ps.
 
 Ring-down at +0.9 lost after the converged operating point
    With the operating point converged, R1's output common mode went to the rail after the clear
