@@ -70,12 +70,12 @@ Findings on the plan
      - The whole modulator with an analog 320 MHz clock costs 0.25 to 0.45 s per simulated ns, so
        the planned runs came to 560 to 970 CPU minutes.
      - serious
-     - Sequencer RTL through d_cosim in every whole-modulator bench, records cut to 14 ring-down
-       samples and 84 decisions, 8 mismatch samples, CPU time printed per bench. The clock reaches d_cosim through
-       an adc_bridge from a pulse source, because a digital clock source made the Icarus shim
-       report errors that void the run.
+     - Sequencer RTL through d_cosim in every whole-modulator bench, records cut to 15 ring-down
+       samples and 86 decisions, 8 mismatch samples, CPU time printed per bench. The clock
+       reaches d_cosim through an adc_bridge from a pulse source, because a digital clock source
+       made the Icarus shim report errors that void the run.
      - Every bench prints cpu_s_per_ns; the README records the CPU minutes of the whole CI run,
-       which still exceed the budget (see the README).
+       170 against the budget of 240 (V3).
    * - DR9
      - The power table summed to 4.06 mW, not 3.5 mW, and 40 flip-flops take about 0.6 mW.
      - minor

@@ -25,33 +25,32 @@ plan is in doc/design_review.rst and the design failures met on the way in doc/f
 
 ## Results
 
-Figures from the second clean-clone CI run of 2026-12-20 (`bash .ci/run`, commit "Tone benches
-start from power-up with reset held 300 ns"); the first run gave the same ring-down, OTA and
-comparator figures. Source "drawn" means the OTA and CMFB
-are simulated from their extracted layout (fingers merged) in both resonators, with every other
-block from its schematic; no other block is drawn yet.
+Figures from the clean-clone CI run of 2026-12-20 at commit "Sequencer lines back at 10 ps after
+the clock" (`bash .ci/run`). Source "drawn" means the OTA and CMFB are simulated from their
+extracted layout (fingers merged) in both resonators, with every other block from its schematic;
+no other block is drawn yet.
 
 | row | limit | figure | source | run | status |
 |---|---|---|---|---|---|
-| centre_a0 | 1 % | 0.26 % tt; 0.29 % ss -40 C; 0.26 % ss 125 C; 0.45 % ff 125 C | drawn | CI | met |
-| centre_ap9 | 1 % | 0.51 % tt; 13.3 % ss -40 C; 11.3 % ss 125 C; 1.6 % ff 125 C | drawn | CI | pending |
-| centre_am9 | 1 % | 0.74 % tt; 2.9 % ss -40 C; 3.1 % ss 125 C; 1.3 % ff 125 C | drawn | CI | pending |
+| centre_a0 | 1 % | 0.26 % tt; 0.29 % ss -40 C; 0.26 % ss 125 C; 0.44 % ff 125 C | drawn | CI | met |
+| centre_ap9 | 1 % | 0.15 % tt; 12.8 % ss -40 C; 10.8 % ss 125 C; 0.95 % ff 125 C | drawn | CI | pending |
+| centre_am9 | 1 % | 0.64 % tt; 2.8 % ss -40 C; 3.0 % ss 125 C; 1.24 % ff 125 C | drawn | CI | pending |
 | centre_a0_mismatch | 1 %, 8 samples | 0.14 to 0.41 % | drawn | CI | met |
-| centre_ap9_mismatch | 1 %, 8 samples | 0.01 to 1.19 % | drawn | CI | pending |
-| centre_am9_mismatch | 1 %, 8 samples | 0.65 to 0.82 % | drawn | CI | met |
-| radius_ap9, _a0, _am9 | >= 0.985 | 0.991 (ap9, ff), 0.992 (a0, ff), 0.989 (am9, ff) worst | drawn | CI | met |
+| centre_ap9_mismatch | 1 %, 8 samples | 0.01 to 0.71 % | drawn | CI | met |
+| centre_am9_mismatch | 1 %, 8 samples | 0.55 to 0.71 % | drawn | CI | met |
+| radius_ap9, _a0, _am9 | >= 0.985 | 0.991 (ap9, ff), 0.992 (a0, ff), 0.989 (am9, ff) worst; above 1 at ss for ap9 and am9 (up to 1.015) | drawn | CI | met |
 | radius mismatch rows | >= 0.985, 8 samples | 0.996, 0.995, 0.999 worst | drawn | CI | met |
 | ring_start rows (own) | <= 1 sample | 0 in all 36 runs | drawn | CI | met |
 | ota_gain | 54 dB | 61.8 dB tt -40 C; 53.5 dB tt 125 C; 50.7 dB ff 125 C | drawn | CI | pending |
 | ota_phase_margin | 60 deg | 58.8 deg best (tt -40 C); 49.7 deg ss -40 C, code 0 load | drawn | CI | pending |
 | cmfb_phase_margin | 45 deg | 56.3 deg worst (ss -40 C) | drawn | CI | met |
-| ota_settling | 0.1 % | 0.17 % tt; 0.71 % ss -40 C; 0.88 % ss 125 C; 0.087 % ff 125 C | drawn | CI | pending |
+| ota_settling | 0.1 % | 0.17 % tt; 0.70 % ss -40 C; 0.87 % ss 125 C; 0.088 % ff 125 C | drawn | CI | pending |
 | comparator_resolve | 3 ns | 0.93 ns worst (ss -40 C) | schematic | CI | met |
-| main_a0_typical | 0.5 dB | 0.077 dB tt | drawn | CI | met |
-| main_ap9_typical | 0.5 dB | 0.43 dB tt | drawn | CI | met |
-| main_am9_typical | 0.5 dB | 0.85 dB tt | drawn | CI | pending |
-| main_a0 | 0.5 dB, every corner | 0.077 dB tt; 0.12 dB ss -40 C; 0.13 dB ss 125 C; 0.34 dB ff 125 C | drawn | CI | met |
-| startup | 20 mV | 9.8 mV tt; 11.5 mV ss -40 C; 7.6 mV ss 125 C; 14.4 mV ff 125 C | drawn | CI | met |
+| main_a0_typical | 0.5 dB | 0.029 dB tt | drawn | CI | met |
+| main_ap9_typical | 0.5 dB | 0.46 dB tt | drawn | CI | met |
+| main_am9_typical | 0.5 dB | 0.97 dB tt | drawn | CI | pending |
+| main_a0 | 0.5 dB, every corner | 0.029 dB tt; 0.10 dB ss -40 C; 0.15 dB ss 125 C; 0.36 dB ff 125 C | drawn | CI | met |
+| startup | 20 mV | 9.8 mV tt; 11.4 mV ss -40 C; 7.7 mV ss 125 C; 14.3 mV ff 125 C | drawn | CI | met |
 | power | 5.2 mW | 4.96 mW tt | drawn OTA and CMFB, sequencer's gate netlist | CI | met |
 | sndr_a0, _ap9, _am9 and mismatch rows | 66, 62, 62 dB | not built | model | | pending |
 | sndr_a0_stretch | 72 dB | not built | model | | stretch, gates nothing |
@@ -72,8 +71,9 @@ outside CI; the failure notes give their figures.
 doc/plots/ota_layout.png and doc/plots/cmfb_layout.png show the drawn OTA and CMFB, made by
 `make layout-plots` (KLayout's Python module) from the GDS that `make` draws. doc/plots/ringdown.png
 shows R1's ring-down at the three codes at typical, and doc/plots/tone_a0.png the two resonator
-outputs and the spectrum of the 84 decisions of the alpha 0 tone run at typical, both from the run
-folders of the clean-clone CI run of 2026-12-20, made by
+outputs and the spectrum of the last 74 of the 86 decisions of the alpha 0 tone run at typical,
+both from the run folders of the clean-clone CI run at commit "Sequencer lines back at 10 ps after
+the clock", made by
 `python3 -m tis.plots RINGDOWN_SPEC_FOLDER TONE_SPEC_FOLDER doc/plots`, which needs matplotlib (CI
 does not install it).
 
@@ -110,28 +110,26 @@ read_slang, Magic with the kit's device generators, and Python 3.11 with NumPy a
 
 ## CI time
 
-Two whole CI runs were made on clean clones in this session (`bash .ci/run` with an empty HOME,
-CI=true, 8 cores). The first, at commit "Crossed corners recorded in the failure notes", took
-43 minutes of wall time and 278 CPU minutes. Its tone run at ss_1v08_m40c lost 27 CPU minutes in
-an operating point that never converged before it stopped (failure notes, Tone run aborted). The
-second, at commit "Tone benches start from power-up with reset held 300 ns", took 41 minutes of
-wall time and 278 CPU minutes.
+The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, CI=true, 8 cores, nothing
+else running) at commit "Sequencer lines back at 10 ps after the clock" took 27 minutes of wall
+time and 170 CPU minutes (user and system), against a budget of 240; on two cores it would take
+about 90 minutes (an estimate from the CPU minutes; no run on two cores was made). It ended with SIGNOFF OPEN for both configurations, and `.ci/run` exited 0.
 
-| bench | runs | CPU minutes (second run) | CPU s per simulated ns at typical |
+| bench | runs | CPU minutes | CPU s per simulated ns at typical |
 |---|---|---|---|
-| ringdown_ap9, _a0, _am9 | 36 | 111 | 0.22 to 0.26 |
-| tone_a0, _ap9, _am9 | 6 | 110 | 0.42 to 0.46 |
-| startup | 4 | 31 | 0.43 |
-| ip (sequencer's gate netlist) | 1 | 8 | 2.2 |
-| ota_settle (one resonator) | 4 | 5 | 0.10 |
-| ota_ac, comparator, sequencer benches, faults, the ota configuration and the build | | 13 | |
+| ringdown_ap9, _a0, _am9 | 36 | 64 | 0.14 to 0.15 |
+| tone_a0, _ap9, _am9 | 6 | 65 | 0.24 to 0.27 |
+| startup | 4 | 19 | 0.25 |
+| ip (sequencer's gate netlist) | 1 | 7 | 1.8 |
+| ota_settle (one resonator) | 4 | 4 | 0.086 |
+| ota_ac, comparator, sequencer benches, faults, the ota configuration and the build | | 11 | |
 
-The ring-down benches meet the target of 0.3 CPU s per simulated ns at typical; the tone and
-start-up benches, whose loop and comparators run through the whole record, do not. The whole run
-is over the budget of 240 CPU minutes, and on a machine with two cores it would take about 140
-minutes, over the 120-minute limit. It stands in signoff/pending as ci_time. The first run ended
-with SIGNOFF FAIL for the modulator (a pending row with nothing failing under it, and the aborted
-tone run); the second ended with SIGNOFF OPEN for both configurations, and `.ci/run` exited 0.
-The cost before this work was 0.68 CPU s per ns for a 500 ns ring-down at typical, against 0.33
-with the capacitor groups, the complementary switch lines and the rising-edge clock from the same
-start (failure notes, Whole-modulator runs at 0.7 CPU s per simulated ns).
+The ring-down, tone and start-up benches run at or under 0.3 CPU s per simulated ns at typical.
+The ip bench, which adds the sequencer's 177 standard cells on transistors to the modulator for
+the power row, reads 1.8. The run before this work took 278 CPU minutes and 41 minutes on 8
+cores, with the tones at 0.42 to 0.46 and start-up at 0.43 CPU s per ns. The cut came from
+restoring the analog trtol of 7, which ngspice drops to 1 for the sequencer's bridges (failure
+notes, Time step cut sevenfold by the bridges). An earlier clean-clone run of the same session, at
+commit "Cf trim 0.3 %" with the sequencer's lines 150 ps after the clock, stopped tone_ap9 with
+"Timestep too small" and ended with SIGNOFF FAIL for the modulator; the delay is back at 10 ps
+(same note).
