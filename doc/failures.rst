@@ -304,8 +304,8 @@ Whole-modulator runs at 0.7 CPU s per simulated ns
 Time step cut sevenfold by the bridges
    Every run with the cosimulated sequencer printed "Reducing trtol to 1 for xspice 'A' devices":
    with any XSPICE device in the circuit, ngspice lowers the truncation-error tolerance of the
-   whole circuit from its default of 7 to 1, so the analog side took steps seven times tighter
-   than a plain analog run. ``.option trtol`` cannot undo it; only the control variable xtrtol
+   whole circuit from its default of 7 to 1, so the analog side ran under a truncation-error
+   bound seven times tighter than a plain analog run. ``.option trtol`` cannot undo it; only the control variable xtrtol
    can. The bridges' output ramps are breakpoints of their own and need no tighter control. Fix:
    the ring-down, tone and start-up decks set xtrtol to 7 before the run. Side by side in copies
    of the ring-down deck at alpha 0, typical, 780 ns:
