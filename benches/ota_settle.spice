@@ -4,6 +4,7 @@ settling of the first resonator's ota after a full-scale input step, phases stre
 
 * a half-rate clock makes 43.75 ns phases, so each transfer reaches its final value before the phase ends
 .param fclk=160e6
+.param code1=0 code0=1
 
 vdd vdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
@@ -29,8 +30,12 @@ vclk clk_source 0 pwl(0 0 100p {dvdd} {1/fclk} 0) r=0
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 100n 0 100.1n {dvdd})
 rrst rst_source rst_n 50
-* alpha +0.9, decisions held low
-xseq dvdd 0 clk rst_n 0 0 dvdd 0 0
+* alpha +0.9 unless the code is set, decisions held low
+valpha1 alpha1_source 0 {code1*dvdd}
+ralpha1 alpha1_source alpha1 50
+valpha0 alpha0_source 0 {code0*dvdd}
+ralpha0 alpha0_source alpha0 50
+xseq dvdd 0 clk rst_n 0 alpha1 alpha0 0 0
 + ph0 ph1 ph2 ph3 pe cp1 cp2 a1 a2 fv1 fv2 zc ip1 in1 ip2 in2 d1p d1n d2p d2n
 + sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 clr lata latb dout0 dout1 dclk pl0 pl1 pl2 pl3
 + sequencer

@@ -17,6 +17,27 @@ coefficients are b1 = a1 = 0.25, c1 = 0.25 and a2 = 0.125, so the noise transfer
 equations gives 78 to 81 dB of quantization-limited SNR at -6 dBFS and peaks of 0.45 V (R1) and
 0.36 V (R2) differential.
 
+Changes from the published circuit
+----------------------------------
+
+The technique follows Kuo, Chen, Lin and Liu, "A Tunable Bandpass Delta-Sigma Modulator Using
+Double Sampling" (Sections II and III), which was built at 3.3 V in 0.35 um with a gain-boosted
+folded cascode and a 35 MHz clock. Three changes carry it to 1.2 V sg13_lv devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - change
+     - reason
+   * - plain folded-cascode OTA with switched-capacitor common-mode feedback
+     - gain boosting does not fit the headroom at ss, 1.08 V, -40 C
+   * - 20 MHz clock, 40 MS/s after double sampling
+     - the OTA settles across temperature within a 21.9 ns phase
+   * - alpha as a cap_cmim ratio, sign chosen by routing, pin codes for +0.9, 0 and -0.9
+     - ratios of identical units track over process and temperature, and the sign swap on the
+       summing-node side keeps the DAC's sign
+
 Operating conditions
 --------------------
 
@@ -113,3 +134,104 @@ Each group is one cap_cmim of its units' capacitance and area. Cf carries 0.3 % 
 which cancels the shift of alpha from the OTA's finite gain and settling at typical. The sign of
 alpha is taken on the summing-node side of the Calpha and Cf paths, so the DAC selection keeps its
 sign. At code 0 the alpha paths are opened and their plates tied to VCM and VCMX.
+
+Behavioural model
+-----------------
+
+The model (tis/model.py) runs the charge equations of both resonators sample by sample. For the
+integrating pair Ci of state k = n mod 4 and the capacitors that inject in that state, the
+summing-node charge gives
+
+    v[n] + K g(v[n]) = -(v[n-2] + g(v[n-2])) + s Cf/Ci (v[n-1] + nf) + s Ca/Ci (xa + na - r ya) - Cs/Ci (xs + ns - r ys)
+
+where g is the OTA's input for an output v, K = (Ci + injecting capacitors)/Ci, s = sign(alpha),
+r the reference and n* each capacitor's sampled noise. Ci's own term has a ratio of exactly 1,
+because the same pair integrates in states k and k + 2. The transfer then ends short of its target
+by the settling fraction d of its step from v[n-1], and the OTA noise and R1's per-state switch
+charge are added. The quantizer is y[n] = sign(v2[n] - offset), comparator A in p1 and B in p2.
+
+Every parameter comes from a block simulation at the run's corner and mismatch sample, made in
+the same run by the model bench (tis/modelbench.py, decks in benches/model/). No run simulates the
+whole modulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - term
+     - block simulation
+     - printed as
+   * - OTA gain and its fall with swing
+     - DC transfer of each resonator's OTA with its CMFB (ota_gain), as a table of input against
+       output over the range with at least 20 dB of gain
+     - ota_gain_db
+   * - incomplete settling
+     - R1's step response at the early sampling edge, worst phase, with phases stretched twofold
+       (the ota_settle deck), at alpha +0.9 and -0.9; code 0 takes the larger
+     - settling_ap9_pct, settling_am9_pct
+   * - alpha ratio error and bank mismatch
+     - every capacitor group of both resonators and R2's DAC as drawn, with this sample's
+       mismatch (capacitors); each bank and state takes its own groups, so a period-2 gain error
+       folds the noise at fs/2 - fc
+     - centre_*_error_pct of the model's own ring-down
+   * - kT/C and OTA noise
+     - .noise of the sampling networks and of the OTA in each phase, with the switches' on
+       resistance (noise_resonators); an estimate, because ngspice has no periodic noise analysis
+       and its devices are silent in transient
+     - noise_*_uv
+   * - comparator offset
+     - both comparators, found by a short search on transistors (comparator_offset)
+     - offset_a_mv, offset_b_mv
+   * - switch charge per state
+     - R1 at code 0 with zero input and both references at the common mode, decisions held
+       (r1_charge): e[k] = v[n] + v[n-2] in each of the four states
+     - charge_peak_mv
+
+The SNDR runs take 65,536 samples after 1,024 of lead-in, with a -6 dBFS tone 50 kHz above the
+centre, and measure SNDR in 200 kHz with a Blackman-Harris window. The model's centre comes from
+a 16-sample ring-down with the decisions held, without noise, fitted as the transistor ring-down
+is. The bench prints the CPU time of each block simulation and of the loop.
+
+Sequencer flow
+--------------
+
+The sequencer (rtl/sequencer.sv) goes through the stock OpenROAD flow on sg13g2_stdcell by one
+script (flow/sequencer_flow.py, ``make sequencer-flow``). The flow repairs at the slow and fast
+corners with a 5 % derate (set_timing_derate -early 0.95 -late 1.05) and builds its clock tree
+from sg13g2_buf_2. OpenSTA then times the routed netlist with the flow's parasitics one corner at
+a time, on the kit's Liberty. The script counts routing DRC and antenna violations. It runs no
+LVS, because the flow's ``make lvs`` fails as installed, and no KLayout DRC or metal fill.
+
+==========================  ===========================================================
+constraint                  value
+==========================  ===========================================================
+CLK                         3.125 ns, uncertainty 0.1 ns (setup) and 0.05 ns (hold)
+CMPA, CMPB                  input delay 0 to half a period
+outputs                     output delay 0 to half a period, 10 fF
+RST_N, ALPHA1, ALPHA0,      asynchronous, synchronised inside: max delay 3.125 ns, no hold
+HOLD
+drive                       sg13g2_buf_4 on every input
+==========================  ===========================================================
+
+Plots
+-----
+
+=============================  =================================================================
+file                           content
+=============================  =================================================================
+plots/model_spectrum.png       the model's output spectrum at the three codes, typical corner
+plots/sndr_level.png           the model's SNDR against tone level at the three codes
+plots/ringdown.png             R1's ring-down on transistors at the three codes, typical corner
+plots/tone_a0.png              both resonator outputs and the decisions' spectrum, alpha 0
+plots/ota_layout.png           the drawn OTA
+plots/cmfb_layout.png          the drawn CMFB
+=============================  =================================================================
+
+The model plots come from ``make model-plots`` on the typical model run, the ring-down and tone
+plots from ``python3 -m tis.plots`` on the ring-down and tone run folders, and the layout plots
+from ``make layout-plots``. The README names the run behind each.
+
+Results
+-------
+
+.. include:: results.rst

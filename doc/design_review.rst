@@ -31,7 +31,8 @@ Findings on the plan
      - kT/C at alpha +-0.9 is input-referred by 1/(1 - alpha^2); 63.9 dB at 125 C, not 71 dB.
      - serious
      - Ci = 2.8 pF in R1 and the factor carried in the budget; SNDR at +-0.9 is the binding row.
-     - Rows sndr_ap9 and sndr_am9 of the model, pending (model not built).
+     - Rows sndr_ap9 and sndr_am9 of the model, whose noise terms come from .noise of each
+       capacitor's path at the run's corner.
    * - DR3
      - A period-2 bank gain error folds the noise at fs/2 - fc into the 2.871 MHz band (65 dB worst
        of 10 samples with 50 fF units).
@@ -39,7 +40,8 @@ Findings on the plan
      - 70 fF units, each its own cap_cmim instance, banks interleaved when drawn, per-unit mismatch
        in the model.
      - Every unit is its own instance in the resonator netlist, so the mismatch rows of the ring-down
-       draw each unit; SNDR mismatch rows of the model, pending.
+       draw each unit; the model reads every group of each bank with its sample's mismatch
+       (SNDR mismatch rows).
    * - DR4
      - HOLD freezes the decisions, so R1 keeps a DC and fs/2 DAC input; a two-pole fit reads the
        centre 3.6 to 27 % off.
@@ -130,8 +132,10 @@ Second review
      - serious
      - The model is to take R1's differential charge error in each of the four states from
        transistor mismatch runs with zero input and add the sequence to its SNDR runs.
-     - Pending with the model. A related period-4 error was met on transistors and fixed (see
-       the failure notes: output plates released one state late).
+     - The model takes the four states' charge from R1 at zero input (r1_charge). The case is
+       real: the mismatch run reads sndr_a0 well under 66 dB, and sndr_a0_mismatch stands in
+       signoff/pending (failure notes, Switch charge per state at code 0 under mismatch). A related
+       period-4 error was met on transistors and fixed (output plates released one state late).
    * - R2
      - The OTA rows are judged on the schematic, though the requirements hold them on the
        extracted OTA with its CMFB.

@@ -395,6 +395,24 @@ Missing lines after adding pl0 to pl3
    which the tools zero-extended, so the lines stayed low after reset. The bench reported 21,396
    failures. Fix: the terms added to the concatenation.
 
+Flow's clock tree doubles the sequencer's power
+   The stock flow builds a clock tree of 31 buffers. In a run of the sequencer alone on
+   transistors (tt, 1.2 V, 230 ns) its routed netlist took 0.81 mW against 0.40 mW for the
+   synthesized netlist, whose clock pins hang straight from the 50 ohm clock source, and 1.29 mW
+   with the stock sg13g2_buf_8 tree. Fix: the tree is built from sg13g2_buf_2 (CTS_BUF_LIST).
+   The power bench still takes the synthesized netlist: with the routed one the whole modulator
+   would read about 5.25 mW (estimate from the sequencer alone, not run), and under the bench's
+   options the routed netlist stopped at 103.9 ns with "timestep too small". It stands in the
+   pending list.
+
+Flow repaired without the derate
+   The flow's write_sdc drops set_timing_derate, so every step after the floorplan repaired
+   against underated delays. Fix: the derate is set again before each step that times.
+
+Root clock buffer over its fanout
+   At CTS_BUF_DISTANCE of 100 um the root buffer drove all 16 leaf buffers, against Liberty's
+   fanout limit of 8. Fix: 20 um, at which every level of the tree is buffered.
+
 Crossed corners
 ---------------
 
@@ -421,6 +439,50 @@ with 1.08 V (42.5 degrees), where the fast devices raise the crossover against t
 resistance in series with Ci; gain and settling miss as at the locked corners. These misses are
 the rows ota_phase_margin, ota_gain and ota_settling, already pending, and stand as the pending
 entry crossed_corners.
+
+Model
+-----
+
+Model centre 0.48 % off the transistors at -0.9
+   With one settling fraction, R1's step response at +0.9 (0.28 % at typical), the model read
+   17.101 MHz at -0.9 where the transistor ring-down read 17.020 MHz (agreement bench at
+   tt_1v20_27c, ``signoff sim``). The ring-down's fitted coefficients showed the cause: the
+   transistors' 2 alpha term is moved as a settling fraction of about 0.54 % would move it, and
+   the steps that R1 takes at -0.9, where consecutive samples alternate in sign, are several times
+   those at +0.9. Fix: the step response is taken at both codes with the ota_settle deck (0.26 %
+   at +0.9 and 0.75 % at -0.9 at typical) and each code uses its own. The agreement at typical
+   fell to 0.14 %.
+
+Model centre far from the transistors at ss, 1.08 V
+   At ss_1v08_m40c the transistor ring-down reads 3.239 MHz at +0.9 (12.8 % high) and the model
+   2.834 MHz, so model_agreement reads 12.5 %. The model takes what its block benches see, and
+   none of them shows the loss of the 2 alpha term that the whole resonator shows there (failure
+   note Centre at +-0.9 lost at ss, 1.08 V). Attempts: the settling fraction from the +0.9 step
+   (12.5 %); each code's own step (12.5 %); Cf's own sampling network (its transmission gate,
+   bottom-plate switch and 5 pF, driven from 50 ohm) in a deck of its own, which put 99.98 to
+   100.01 % of the output on Cf at the early edge at all four corners, so it is not the missing
+   term and was not kept. Open: a block that holds the transfer phase with Cf's injection through
+   its summing-node switches at the slow corners.
+
+Switch charge per state at code 0 under mismatch
+   The model's mismatch run reads sndr_a0 at 51.0 and 53.1 dB on samples 1 and 2 against 66 dB,
+   where typical without mismatch reads 74.8 dB (``signoff sim`` of the model, tt_1v20_27c, two
+   samples). R1 at code 0 with zero input and both references at the common mode leaves a
+   different charge in each of the four switch states: 1.25, 1.30, 0.50 and 1.23 mV on sample 3
+   against a few uV without mismatch. The difference between states 0 and 2, which use the same
+   Ca pair swapped between the halves, is a tone at fs/4 of about 0.38 mV per sample, -50 dBFS at
+   R1's input, in the middle of the code 0 band. This is the second review's case R1, now measured.
+   No fix has been tried. Next steps are a common-mode-free sampling of Ca, so that the stored
+   common-mode charge does not depend on the pair's match, and equal switch sizes and drivers for
+   states 0 and 2.
+
+SNDR at -0.9 set by the model's settling term
+   sndr_am9 reads 62.2 dB at typical and 57.8 to 60.0 dB on mismatch samples 1 and 2. The
+   settling fraction at -0.9 (0.62 to 1.11 % over the samples) damps the model's R1 to a pole
+   radius of about 0.996, while the transistor ring-down at -0.9 reads 0.9997 at typical, so the
+   model's noise shaping at -0.9 is likely pessimistic. One settling fraction per transfer cannot
+   give both of the transistors' coefficients: at +0.9 and -0.9 their 2 alpha terms call for
+   about 0.54 % and their damping for 0.61 % and 0.06 %.
 
 Measurements
 ------------

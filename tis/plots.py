@@ -1,6 +1,7 @@
 """Plots for the datasheet from bench runs at typical.
 
-python3 -m tis.plots RINGDOWN_SPEC_FOLDER TONE_SPEC_FOLDER OUTPUT_FOLDER, each spec folder as signoff leaves it.
+python3 -m tis.plots RINGDOWN_SPEC_FOLDER TONE_SPEC_FOLDER OUTPUT_FOLDER, each spec folder as signoff leaves it;
+python3 -m tis.plots model MODEL_RUN_FOLDER OUTPUT_FOLDER, from the parameters a model run saved.
 """
 import os
 import sys
@@ -11,8 +12,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import post, waveform
-from .estimators import hann, ringdown
+from . import model, post, waveform
+from .estimators import blackman_harris, hann, ringdown
 from .loop import FS, centre
 
 CODES = [("ap9", 0.9), ("a0", 0.0), ("am9", -0.9)]
@@ -60,10 +61,54 @@ def tone_plot(runs, output):
     figure.savefig(os.path.join(output, "tone_a0.png"), dpi=80)
 
 
+def model_spectrum_plot(parameters, output, n_samples=model.RECORD):
+    figure, axes = plt.subplots(3, 1, figsize=(6, 5.5))
+    for axis, (name, alpha) in zip(axes, CODES):
+        frequency, x = model.tone(alpha, n_samples + model.LEAD_IN)
+        bits, _, _ = model.simulate(parameters, alpha, x)
+        bits = bits[model.LEAD_IN:]
+        window = blackman_harris(n_samples)
+        spectrum = np.abs(np.fft.rfft(bits * window)) / (window.sum() / 2)
+        frequencies = np.fft.rfftfreq(n_samples, 1 / FS)
+        near = np.abs(frequencies - centre(alpha)) <= 2e6
+        axis.plot(frequencies[near] / 1e6, 20 * np.log10(np.maximum(spectrum[near], 1e-9)), linewidth=0.5)
+        for edge in (-model.BAND / 2, model.BAND / 2):
+            axis.axvline((centre(alpha) + edge) / 1e6, color="grey", linewidth=0.5)
+        sndr = model.sndr_db(parameters, alpha, n_samples=n_samples)
+        axis.set_title(f"alpha {alpha:+.1f}: SNDR {sndr:.1f} dB in 200 kHz", fontsize=9)
+        axis.set_ylabel("dBFS")
+        axis.set_ylim(-140, 5)
+    axes[-1].set_xlabel("MHz")
+    figure.suptitle(f"model, -6 dBFS tone 50 kHz above the centre, {n_samples} samples, Blackman-Harris",
+                    fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(output, "model_spectrum.png"), dpi=80)
+
+
+def sndr_level_plot(parameters, output, levels=np.arange(-80, 1, 5), n_samples=model.RECORD):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for name, alpha in CODES:
+        values = [model.sndr_db(parameters, alpha, level_dbfs=level, n_samples=n_samples) for level in levels]
+        axis.plot(levels, values, "o-", markersize=3, label=f"alpha {alpha:+.1f}")
+    axis.set_xlabel("tone level, dBFS")
+    axis.set_ylabel("SNDR in 200 kHz, dB")
+    axis.grid(linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.suptitle("model, tone 50 kHz above the centre", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(output, "sndr_level.png"), dpi=80)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 3 and argv[0] == "model":
+        parameters = model.load(os.path.join(argv[1], "parameters.json"))
+        model_spectrum_plot(parameters, argv[2])
+        sndr_level_plot(parameters, argv[2])
+        return
     if len(argv) != 3:
-        sys.exit("usage: python3 -m tis.plots RINGDOWN_SPEC_FOLDER TONE_SPEC_FOLDER OUTPUT_FOLDER")
+        sys.exit("usage: python3 -m tis.plots RINGDOWN_SPEC_FOLDER TONE_SPEC_FOLDER OUTPUT_FOLDER\n"
+                 "       python3 -m tis.plots model MODEL_RUN_FOLDER OUTPUT_FOLDER")
     ringdowns, tones, output = argv
     ringdown_plot(ringdowns, output)
     tone_plot(tones, output)

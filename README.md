@@ -84,6 +84,8 @@ does not install it).
 | `make` | builds the cells, the sequencer, the drawn OTA and CMFB and their merged extraction |
 | `make modulator` | builds the cells and the sequencer, then runs the modulator on a -6 dBFS tone at alpha 0 at the typical corner and prints its figures |
 | `make test` | builds everything, runs the estimators' tests (pytest), then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make sequencer-flow` | runs the stock OpenROAD flow on the sequencer at 320 MHz and prints violations and the worst setup and hold slack of the slow and fast corners |
+| `make model-plots` | redraws the model's spectrum and SNDR against level from a model run's parameters (MODEL_RUN, default the typical run of the last `signoff run`) |
 
 `.ci/run` installs what it uses and runs `make test`.
 
@@ -93,7 +95,9 @@ The project needs `signoff`, the tested sign-off command of this machine, which 
 figure against the locked specification. Only a run whose last line reads SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failure stands in signoff/pending. It also needs ngspice 45 with
 the XSPICE code models and the Icarus shim for d_cosim, xschem, Icarus Verilog 13, Yosys with
-read_slang, Magic with the kit's device generators, and Python 3.11 with NumPy and pytest. The IHP SG13G2 kit is taken from $PDK_ROOT.
+read_slang, Magic with the kit's device generators, OpenROAD-flow-scripts ($FLOW_HOME, default
+/opt/orfs/flow) with OpenROAD and OpenSTA, and Python 3.11 with NumPy and pytest. The plot scripts
+also need matplotlib, which CI does not install. The IHP SG13G2 kit is taken from $PDK_ROOT.
 
 ## Layout of the project
 
@@ -102,10 +106,11 @@ read_slang, Magic with the kit's device generators, and Python 3.11 with NumPy a
 | xschem/ | leaf cells: ota, cmfb, bias, comparator, switches (swn_l, swn_s, swtg_l, swtg_s) |
 | spice/ | resonator (capacitor array, switches, drivers, ota and cmfb) and the modulator |
 | rtl/ | the sequencer, its cosimulation wrapper and synthesis script |
-| benches/ | ngspice decks, one per bench |
-| tis/ | estimators (tone level, ring-down, SNDR), the behavioural loop and the bench post-processing |
+| benches/ | ngspice decks, one per bench; benches/model/ holds the model's block decks |
+| tis/ | estimators (tone level, ring-down, SNDR), the behavioural loop, the model and its block simulations, the bench post-processing, the results table |
+| flow/ | the sequencer's OpenROAD configuration, constraints and the script that runs and times it |
 | layout/ | the Magic script that draws the OTA and CMFB, the finger merge of their extraction, the layout plots |
-| tests/ | pytest for the estimators and the finger merge, the sequencer benches, planted faults |
+| tests/ | pytest for the estimators, the model, its noise and offset arithmetic and the finger merge, the sequencer benches, planted faults |
 | signoff/ | configuration, the locked limits and the pending list |
 
 ## CI time
