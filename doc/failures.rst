@@ -451,23 +451,28 @@ Model centre 0.48 % off the transistors at -0.9
    the steps that R1 takes at -0.9, where consecutive samples alternate in sign, are several times
    those at +0.9. Fix: the step response is taken at both codes with the ota_settle deck (0.26 %
    at +0.9 and 0.75 % at -0.9 at typical) and each code uses its own. The agreement at typical
-   fell to 0.14 %.
+   fell to 0.14 %. One mismatch sample then left a single phase of 50 mV or more at +0.9 and its
+   model run stopped, so phases of 30 mV and more now count. A smaller step reads a larger share
+   at the early edge: the clean-clone CI run read 0.80 % at +0.9 at typical and an agreement of
+   0.27 %.
 
 Model centre far from the transistors at ss, 1.08 V
    At ss_1v08_m40c the transistor ring-down reads 3.239 MHz at +0.9 (12.8 % high) and the model
-   2.834 MHz, so model_agreement reads 12.5 %. The model takes what its block benches see, and
+   2.822 MHz, so model_agreement reads 12.9 % (10.2 % at ss_1v08_125c and 1.23 % at ff_1v32_125c,
+   clean-clone CI run at commit "Behavioural model from block simulations ..."). The model takes what its block benches see, and
    none of them shows the loss of the 2 alpha term that the whole resonator shows there (failure
    note Centre at +-0.9 lost at ss, 1.08 V). Attempts: the settling fraction from the +0.9 step
-   (12.5 %); each code's own step (12.5 %); Cf's own sampling network (its transmission gate,
+   (run at typical only, 0.48 % there); each code's own step (12.5 % at ss_1v08_m40c in
+   ``signoff sim``); Cf's own sampling network (its transmission gate,
    bottom-plate switch and 5 pF, driven from 50 ohm) in a deck of its own, which put 99.98 to
    100.01 % of the output on Cf at the early edge at all four corners, so it is not the missing
    term and was not kept. Open: a block that holds the transfer phase with Cf's injection through
    its summing-node switches at the slow corners.
 
 Switch charge per state at code 0 under mismatch
-   The model's mismatch run reads sndr_a0 at 51.0 and 53.1 dB on samples 1 and 2 against 66 dB,
-   where typical without mismatch reads 74.8 dB (``signoff sim`` of the model, tt_1v20_27c, two
-   samples). R1 at code 0 with zero input and both references at the common mode leaves a
+   The model's mismatch run reads sndr_a0 at 44.0 to 56.3 dB over the eight samples against
+   66 dB, where typical without mismatch reads 73.9 dB (clean-clone CI run at commit "Behavioural
+   model from block simulations ..."). R1 at code 0 with zero input and both references at the common mode leaves a
    different charge in each of the four switch states: 1.25, 1.30, 0.50 and 1.23 mV on sample 3
    against a few uV without mismatch. The difference between states 0 and 2, which use the same
    Ca pair swapped between the halves, is a tone at fs/4 of about 0.38 mV per sample, -50 dBFS at
@@ -477,8 +482,10 @@ Switch charge per state at code 0 under mismatch
    states 0 and 2.
 
 SNDR at -0.9 set by the model's settling term
-   sndr_am9 reads 62.2 dB at typical and 57.8 to 60.0 dB on mismatch samples 1 and 2. The
-   settling fraction at -0.9 (0.62 to 1.11 % over the samples) damps the model's R1 to a pole
+   sndr_am9 reads 62.2 dB at typical and 57.3 to 61.3 dB over the mismatch run, and 46.0 to
+   47.0 dB at the slow corners, where the settling fraction at -0.9 is 2.9 % (clean-clone CI run at
+   commit "Behavioural model from block simulations ..."). The settling fraction at -0.9 (0.62 to
+   1.11 % over two samples at typical) damps the model's R1 to a pole
    radius of about 0.996, while the transistor ring-down at -0.9 reads 0.9997 at typical, so the
    model's noise shaping at -0.9 is likely pessimistic. One settling fraction per transfer cannot
    give both of the transistors' coefficients: at +0.9 and -0.9 their 2 alpha terms call for

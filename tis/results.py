@@ -1,6 +1,7 @@
 """The datasheet's results table, written from the report of a signoff run.
 
 python3 -m tis.results REPORT_JSON RUN_NAME CONFIG_TOML... > doc/results.rst
+python3 -m tis.results --markdown ... prints the same rows as a Markdown table, for the README.
 """
 import json
 import re
@@ -47,8 +48,16 @@ def table(report, specs, run):
     return "\n".join(lines) + "\n"
 
 
+def markdown(report, specs):
+    lines = ["| row | limit | figure | where | source | status |", "|---|---|---|---|---|---|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows(report, specs)]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    as_markdown = "--markdown" in argv
+    argv = [argument for argument in argv if argument != "--markdown"]
     if len(argv) < 3:
         sys.exit("usage: python3 -m tis.results REPORT_JSON RUN_NAME CONFIG_TOML...")
     with open(argv[0]) as handle:
@@ -57,7 +66,7 @@ def main(argv=None):
     for path in argv[2:]:
         with open(path, "rb") as handle:
             specs.update({spec["name"]: spec for spec in tomllib.load(handle).get("spec", [])})
-    sys.stdout.write(table(report, specs, argv[1]))
+    sys.stdout.write(markdown(report, specs) if as_markdown else table(report, specs, argv[1]))
 
 
 if __name__ == "__main__":

@@ -25,57 +25,95 @@ plan is in doc/design_review.rst and the design failures met on the way in doc/f
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-20 at commit "Sequencer lines back at 10 ps after
-the clock" (`bash .ci/run`). Source "drawn" means the OTA and CMFB are simulated from their
-extracted layout (fingers merged) in both resonators, with every other block from its schematic;
-no other block is drawn yet.
+Figures from the clean-clone CI run of 2026-12-20 at commit "Behavioural model from block
+simulations, its agreement bench, the sequencer's OpenROAD flow, and the planted Cf unit fault"
+(`bash .ci/run`), written by `python3 -m tis.results --markdown` from that run's report; the
+datasheet carries the same table (doc/results.rst). Each figure is the worst over the row's
+corners and samples. "Drawn OTA and CMFB" means that both are simulated from their extracted
+layout (fingers merged) in both resonators, with every other block from its schematic; no other
+block is drawn yet. The ota configuration's row ota_gain_drawn reads 50.7 dB at ff_1v32_125c and
+is pending, as is ota_gain here.
 
-| row | limit | figure | source | run | status |
+| row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| centre_a0 | 1 % | 0.26 % tt; 0.29 % ss -40 C; 0.26 % ss 125 C; 0.44 % ff 125 C | drawn | CI | met |
-| centre_ap9 | 1 % | 0.15 % tt; 12.8 % ss -40 C; 10.8 % ss 125 C; 0.95 % ff 125 C | drawn | CI | pending |
-| centre_am9 | 1 % | 0.64 % tt; 2.8 % ss -40 C; 3.0 % ss 125 C; 1.24 % ff 125 C | drawn | CI | pending |
-| centre_a0_mismatch | 1 %, 8 samples | 0.14 to 0.41 % | drawn | CI | met |
-| centre_ap9_mismatch | 1 %, 8 samples | 0.01 to 0.71 % | drawn | CI | met |
-| centre_am9_mismatch | 1 %, 8 samples | 0.55 to 0.71 % | drawn | CI | met |
-| radius_ap9, _a0, _am9 | >= 0.985 | 0.991 (ap9, ff), 0.992 (a0, ff), 0.989 (am9, ff) worst; above 1 at ss for ap9 and am9 (up to 1.015) | drawn | CI | met |
-| radius mismatch rows | >= 0.985, 8 samples | 0.996, 0.995, 0.999 worst | drawn | CI | met |
-| ring_start rows (own) | <= 1 sample | 0 in all 36 runs | drawn | CI | met |
-| ota_gain | 54 dB | 61.8 dB tt -40 C; 53.5 dB tt 125 C; 50.7 dB ff 125 C | drawn | CI | pending |
-| ota_phase_margin | 60 deg | 58.8 deg best (tt -40 C); 49.7 deg ss -40 C, code 0 load | drawn | CI | pending |
-| cmfb_phase_margin | 45 deg | 56.3 deg worst (ss -40 C) | drawn | CI | met |
-| ota_settling | 0.1 % | 0.17 % tt; 0.70 % ss -40 C; 0.87 % ss 125 C; 0.088 % ff 125 C | drawn | CI | pending |
-| comparator_resolve | 3 ns | 0.93 ns worst (ss -40 C) | schematic | CI | met |
-| main_a0_typical | 0.5 dB | 0.029 dB tt | drawn | CI | met |
-| main_ap9_typical | 0.5 dB | 0.46 dB tt | drawn | CI | met |
-| main_am9_typical | 0.5 dB | 0.97 dB tt | drawn | CI | pending |
-| main_a0 | 0.5 dB, every corner | 0.029 dB tt; 0.10 dB ss -40 C; 0.15 dB ss 125 C; 0.36 dB ff 125 C | drawn | CI | met |
-| startup | 20 mV | 9.8 mV tt; 11.4 mV ss -40 C; 7.7 mV ss 125 C; 14.3 mV ff 125 C | drawn | CI | met |
-| power | 5.2 mW | 4.96 mW tt | drawn OTA and CMFB, sequencer's gate netlist | CI | met |
-| sndr_a0, _ap9, _am9 and mismatch rows | 66, 62, 62 dB | not built | model | | pending |
-| sndr_a0_stretch | 72 dB | not built | model | | stretch, gates nothing |
-| model_agreement | 0.3 % | not built | model | | pending |
-| sequencer_bench | 0 failures | 0 (RTL and gate netlist) | Icarus | CI | met |
-| sequencer_reset | 0 unknown | 0 | Icarus | CI | met |
-| sequencer_routed, _setup, _hold | 0, 0 ns, 0 ns | not built | flow | | pending |
-| ota_gain_drawn (ota configuration) | 54 dB | 50.7 dB ff 125 C | drawn OTA and CMFB alone | CI | pending |
+| centre_ap9 | at most 1 % | 12.7924 % | ss_1v08_m40c | transistors, drawn OTA and CMFB | pending |
+| centre_a0 | at most 1 % | 0.44354 % | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| centre_am9 | at most 1 % | 3.042 % | ss_1v08_125c | transistors, drawn OTA and CMFB | pending |
+| centre_ap9_mismatch | at most 1 % | 0.71099 % | tt_1v20_27c sample 4 | transistors, drawn OTA and CMFB | met |
+| centre_a0_mismatch | at most 1 % | 0.406433 % | tt_1v20_27c sample 5 | transistors, drawn OTA and CMFB | met |
+| centre_am9_mismatch | at most 1 % | 0.709173 % | tt_1v20_27c sample 7 | transistors, drawn OTA and CMFB | met |
+| radius_ap9 | at least 0.985 | 0.99143 | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| radius_a0 | at least 0.985 | 0.992394 | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| radius_am9 | at least 0.985 | 0.989227 | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| radius_ap9_mismatch | at least 0.985 | 0.995907 | tt_1v20_27c sample 4 | transistors, drawn OTA and CMFB | met |
+| radius_a0_mismatch | at least 0.985 | 0.994572 | tt_1v20_27c sample 1 | transistors, drawn OTA and CMFB | met |
+| radius_am9_mismatch | at least 0.985 | 0.998679 | tt_1v20_27c sample 4 | transistors, drawn OTA and CMFB | met |
+| ota_gain | at least 54 dB | 50.7116 dB | ff_1v32_125c temp=125 | transistors, drawn OTA and CMFB | pending |
+| ota_phase_margin | at least 60 deg | 49.6779 deg | ss_1v08_m40c temp=-40 | transistors, drawn OTA and CMFB | pending |
+| cmfb_phase_margin | at least 45 deg | 56.317 deg | ss_1v08_m40c temp=-40 | transistors, drawn OTA and CMFB | met |
+| ota_settling | at most 0.1 % | 0.871611 % | ss_1v08_125c | transistors, drawn OTA and CMFB | pending |
+| comparator_resolve | at most 3 ns | 0.9332 ns | ss_1v08_m40c | schematic | met |
+| main_ap9_typical | at most 0.5 dB | 0.458983 dB | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
+| main_a0_typical | at most 0.5 dB | 0.0285997 dB | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
+| main_am9_typical | at most 0.5 dB | 0.970226 dB | tt_1v20_27c | transistors, drawn OTA and CMFB | pending |
+| main_a0 | at most 0.5 dB | 0.355236 dB | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| startup | at most 20 mV | 14.3196 mV | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| power | at most 5.2 mW | 4.96205 mW | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
+| sndr_a0 | at least 66 dB | 61.618 dB | ss_1v08_m40c | model, parameters from block simulations | pending |
+| sndr_ap9 | at least 62 dB | 59.6223 dB | ff_1v32_125c | model, parameters from block simulations | pending |
+| sndr_am9 | at least 62 dB | 46.0176 dB | ss_1v08_125c | model, parameters from block simulations | pending |
+| sndr_a0_mismatch | at least 66 dB | 44.0465 dB | tt_1v20_27c sample 3 | model, parameters from block simulations | pending |
+| sndr_ap9_mismatch | at least 62 dB | 62.7354 dB | tt_1v20_27c sample 7 | model, parameters from block simulations | met |
+| sndr_am9_mismatch | at least 62 dB | 57.2874 dB | tt_1v20_27c sample 6 | model, parameters from block simulations | pending |
+| model_agreement | at most 0.3 % | 12.8702 % | ss_1v08_m40c | model and transistor ring-down | pending |
+| sequencer_bench | at most 0 | 0 | tt_1v20_27c | Icarus, RTL and gate netlist | met |
+| sequencer_reset | at most 0 | 0 | tt_1v20_27c | Icarus, RTL and gate netlist | met |
+| sequencer_routed | at most 0 | 0 | tt_1v20_27c | OpenROAD flow, OpenSTA | met |
+| sequencer_setup | at least 0 ns | 0.4548 ns | tt_1v20_27c | OpenROAD flow, OpenSTA | met |
+| sequencer_hold | at least 0 ns | 0.0648 ns | tt_1v20_27c | OpenROAD flow, OpenSTA | met |
+| ring_start_ap9 | at most 1 | 0 | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
+| ring_start_ap9_mismatch | at most 1 | 0 | tt_1v20_27c sample 1 | transistors, drawn OTA and CMFB | met |
+| ring_start_a0 | at most 1 | 0 | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
+| ring_start_a0_mismatch | at most 1 | 0 | tt_1v20_27c sample 1 | transistors, drawn OTA and CMFB | met |
+| ring_start_am9 | at most 1 | 0 | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
+| ring_start_am9_mismatch | at most 1 | 0 | tt_1v20_27c sample 1 | transistors, drawn OTA and CMFB | met |
+| model_centre_ap9 | at most 1 % | 0.424566 % | tt_1v20_27c | model, parameters from block simulations | met |
 
-The OTA and CMFB pass DRC and LVS in the ota configuration. Its row counts as schematic while the
-bias and the two switch cells that its bench instantiates have no layout. The model rows wait for
-the behavioural model. signoff/pending lists every row that is not met and every part not built,
-with its reason; CI prints it. The crossed corners of the specification's ranges were run once
-outside CI; the failure notes give their figures.
+The model's rows take every parameter from block simulations at the run's corner and sample
+(datasheet, Behavioural model). At typical the model reads 64.5, 73.9 and 62.2 dB at +0.9, 0 and
+-0.9, and the stretch row (72 dB at alpha 0) is met there and at ff_1v32_125c and missed at the
+slow corners (61.6 dB at ss_1v08_m40c); it gates nothing. The SNDR rows miss where the OTA rows
+miss: at -0.9 the settling fraction of R1 reaches 2.9 % at the slow corners, and at ff_1v32_125c
+the OTA's gain falls from 50.7 dB to about 37 dB at 0.4 V of swing. Over the mismatch run, code 0
+reads 44 to 56 dB: R1's switches leave a different charge in each of the four states, a tone at
+fs/4 in the middle of the code 0 band, which is the second review's case R1. The model's centre
+agrees with the transistor ring-down within 0.27 % at typical and 1.23 % at ff_1v32_125c, and is
+10 to 13 % off at the slow corners, where the transistors lose the 2 alpha term (centre_ap9). Each
+of these stands in signoff/pending with its attempts in the failure notes.
+
+The sequencer's flow routes with no violation and has 0.455 ns of setup and 0.065 ns of hold slack
+at the slow and fast corners with the 5 % derate. The power row still takes the synthesized
+sequencer netlist, which has no clock tree; the routed one would put the power at about 5.25 mW
+(an estimate, listed as power_flow_netlist in signoff/pending).
+
+The planted faults are each caught: the sequencer slip by sequencer_bench, the comparator slip by
+comparator_resolve, the OTA layout slip in the ota configuration, and one Cf unit dropped from one
+bank by model_centre_ap9, the model's own 16-sample ring-down at typical.
 
 ## Plots
 
 doc/plots/ota_layout.png and doc/plots/cmfb_layout.png show the drawn OTA and CMFB, made by
-`make layout-plots` (KLayout's Python module) from the GDS that `make` draws. doc/plots/ringdown.png
-shows R1's ring-down at the three codes at typical, and doc/plots/tone_a0.png the two resonator
-outputs and the spectrum of the last 74 of the 86 decisions of the alpha 0 tone run at typical,
-both from the run folders of the clean-clone CI run at commit "Sequencer lines back at 10 ps after
-the clock", made by
-`python3 -m tis.plots RINGDOWN_SPEC_FOLDER TONE_SPEC_FOLDER doc/plots`, which needs matplotlib (CI
-does not install it).
+`make layout-plots` (KLayout's Python module) from the GDS that `make` draws. The other plots come
+from the run folders of the clean-clone CI run named under Results:
+
+| plot | content | made by |
+|---|---|---|
+| doc/plots/model_spectrum.png | the model's output spectrum at the three codes, typical | `make model-plots MODEL_RUN=...` |
+| doc/plots/sndr_level.png | the model's SNDR against tone level at the three codes, typical | `make model-plots MODEL_RUN=...` |
+| doc/plots/ringdown.png | R1's ring-down on transistors at the three codes, typical | `python3 -m tis.plots SPEC SPEC doc/plots` |
+| doc/plots/tone_a0.png | both resonator outputs and the spectrum of the last 74 of the 86 decisions at alpha 0, typical | `python3 -m tis.plots SPEC SPEC doc/plots` |
+
+The plot scripts need matplotlib, which CI does not install.
 
 ## Commands
 
@@ -116,25 +154,23 @@ also need matplotlib, which CI does not install. The IHP SG13G2 kit is taken fro
 ## CI time
 
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, CI=true, 8 cores, nothing
-else running) at commit "Sequencer lines back at 10 ps after the clock" took 27 minutes of wall
-time and 170 CPU minutes (user and system), against a budget of 240; on two cores it would take
-about 90 minutes (an estimate from the CPU minutes; no run on two cores was made). It ended with SIGNOFF OPEN for both configurations, and `.ci/run` exited 0.
+else running) at the commit named under Results took 32 minutes of wall time and 236 CPU minutes
+(user and system), against a budget of 240, so 4 CPU minutes are left. On two cores it would take
+about 118 minutes if the CPU time stayed the same (an estimate; no run on two cores was made). Part
+of the CPU time is the contention of eight parallel runs: the model's two settling runs took 53 to
+67 CPU s at typical alone and 195 to 290 s inside CI. It ended with SIGNOFF OPEN for both
+configurations, and `.ci/run` exited 0.
 
 | bench | runs | CPU minutes | CPU s per simulated ns at typical |
 |---|---|---|---|
-| ringdown_ap9, _a0, _am9 | 36 | 64 | 0.14 to 0.15 |
-| tone_a0, _ap9, _am9 | 6 | 65 | 0.24 to 0.27 |
-| startup | 4 | 19 | 0.25 |
-| ip (sequencer's gate netlist) | 1 | 7 | 1.8 |
-| ota_settle (one resonator) | 4 | 4 | 0.086 |
-| ota_ac, comparator, sequencer benches, faults, the ota configuration and the build | | 11 | |
+| model (block simulations and three 65,536-sample loops) | 12 | 65 | |
+| agreement (two transistor ring-downs, two settling runs) | 4 | 23 | |
+| ringdown_ap9, _a0, _am9 | 36 | 48 | 0.09 to 0.11 |
+| tone_a0, _ap9, _am9 | 6 | 45 | 0.18 |
+| startup | 4 | 14 | 0.19 |
+| ip (sequencer's gate netlist) | 1 | 9 | 2.4 |
+| ota_settle, ota_ac, comparator | 32 | 9 | |
+| sequencer flow and benches, faults (one model run), the ota configuration and the build | | 22 | |
 
-The ring-down, tone and start-up benches run at or under 0.3 CPU s per simulated ns at typical.
-The ip bench, which adds the sequencer's 177 standard cells on transistors to the modulator for
-the power row, reads 1.8. The run before this work took 278 CPU minutes and 41 minutes on 8
-cores, with the tones at 0.42 to 0.46 and start-up at 0.43 CPU s per ns. The cut came from
-restoring the analog trtol of 7, which ngspice drops to 1 for the sequencer's bridges (failure
-notes, Time step cut sevenfold by the bridges). An earlier clean-clone run of the same session, at
-commit "Cf trim 0.3 %" with the sequencer's lines 150 ps after the clock, stopped tone_ap9 with
-"Timestep too small" and ended with SIGNOFF FAIL for the modulator; the delay is back at 10 ps
-(same note).
+In the model, R1's two settling runs at half clock rate take two thirds to three quarters of the CPU time and the
+loops 3 to 5 s. A bench added to CI must first free its CPU time elsewhere.
