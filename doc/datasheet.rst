@@ -152,7 +152,9 @@ charge are added. The quantizer is y[n] = sign(v2[n] - offset), comparator A in 
 
 Every parameter comes from a block simulation at the run's corner and mismatch sample, made in
 the same run by the model bench (tis/modelbench.py, decks in benches/model/). No run simulates the
-whole modulator.
+whole modulator. In a mismatch sample each block deck draws its own mismatch from the sample's
+seed, so the blocks of one model sample are not the same draws as each other or as that sample's
+transistor ring-downs.
 
 .. list-table::
    :header-rows: 1
@@ -162,12 +164,13 @@ whole modulator.
      - block simulation
      - printed as
    * - OTA gain and its fall with swing
-     - DC transfer of each resonator's OTA with its CMFB (ota_gain), as a table of input against
-       output over the range with at least 20 dB of gain
+     - DC transfer of each resonator's OTA with its CMFB, swept by its output through a servo at
+       DC (ota_gain), as a table of input against output over the range with at least 20 dB of gain
      - ota_gain_db
    * - incomplete settling
-     - R1's step response at the early sampling edge, worst phase, with phases stretched twofold
-       (the ota_settle deck), at alpha +0.9 and -0.9; code 0 takes the larger
+     - R1's step response at the early sampling edge, worst phase with a step of 30 mV or more,
+       with phases stretched twofold (the ota_settle deck), at alpha +0.9 and -0.9; code 0 takes
+       the larger; R2, a scaled copy, takes R1's
      - settling_ap9_pct, settling_am9_pct
    * - alpha ratio error and bank mismatch
      - every capacitor group of both resonators and R2's DAC as drawn, with this sample's

@@ -472,14 +472,18 @@ Model centre far from the transistors at ss, 1.08 V
 Switch charge per state at code 0 under mismatch
    The model's mismatch run reads sndr_a0 at 44.0 to 56.3 dB over the eight samples against
    66 dB, where typical without mismatch reads 73.9 dB (clean-clone CI run at commit "Behavioural
-   model from block simulations ..."). R1 at code 0 with zero input and both references at the common mode leaves a
-   different charge in each of the four switch states: 1.25, 1.30, 0.50 and 1.23 mV on sample 3
-   against a few uV without mismatch. The difference between states 0 and 2, which use the same
-   Ca pair swapped between the halves, is a tone at fs/4 of about 0.38 mV per sample, -50 dBFS at
-   R1's input, in the middle of the code 0 band. This is the second review's case R1, now measured.
-   No fix has been tried. Next steps are a common-mode-free sampling of Ca, so that the stored
-   common-mode charge does not depend on the pair's match, and equal switch sizes and drivers for
-   states 0 and 2.
+   model from block simulations ..."). R1 at code 0 with zero input and both references at the
+   common mode leaves a different charge in each of the four switch states: 0.49, 1.22, 1.25 and
+   1.30 mV in states 0 to 3 on sample 3, against a few uV without mismatch. The difference between
+   states 0 and 2, which use the same Ca pair swapped between the halves, is a tone at fs/4 of
+   about 0.38 mV per sample, -50 dBFS at R1's input, in the middle of the code 0 band. This is the
+   second review's case R1, now measured. The charge comes from the transistors. With sample 3's
+   seed and the capacitor and resistor libraries at typical (which also moves the transistors'
+   draws), R1 left 1.05, 1.80, 1.52 and 2.20 mV; with the transistor libraries at typical instead,
+   under 13 uV (r1_charge deck, one run each). The switches that open at each state's end inject
+   charges that differ by their own threshold mismatch. No fix has been tried. Next steps are
+   dummy half switches on the summing-node side of each integrating and sampling capacitor, and a
+   sweep of the switch widths against this figure in the model.
 
 SNDR at -0.9 set by the model's settling term
    sndr_am9 reads 62.2 dB at typical and 57.3 to 61.3 dB over the mismatch run, and 46.0 to

@@ -12,8 +12,12 @@ from .loop import centre
 TRANSISTOR_RINGDOWNS = {"ap9": 0.9, "am9": -0.9}
 
 
-def parameters(folder, header, netlist, with_noise=True):
-    """The model's parameters from this run's block simulations, and the CPU s each took."""
+def parameters(folder, header, netlist, sndr_terms=True):
+    """The model's parameters from this run's block simulations, and the CPU s each took.
+
+    The centre needs the capacitors, the OTA's transfer and the settling; the SNDR runs also take
+    the switch charge, the noise and the comparator offsets.
+    """
     cpu = {}
     caps, cpu["capacitors"] = blocks.capacitors(folder)
     fits, gains, cpu["ota_gain"] = blocks.transfers(folder)
@@ -29,7 +33,7 @@ def parameters(folder, header, netlist, with_noise=True):
         "gains_db": gains,
         **fits,
     }
-    if with_noise:
+    if sndr_terms:
         result["charge"], cpu["r1_charge"] = blocks.charge(folder)
         sigmas = noise.terms(folder, header, netlist)
         cpu["noise"] = sigmas.pop("cpu_s")
@@ -82,7 +86,7 @@ def model_bench(folder, header, netlist, n_samples):
 
 def agreement_bench(folder, header, netlist):
     figures = {}
-    found, cpu = parameters(folder, header, netlist, with_noise=False)
+    found, cpu = parameters(folder, header, netlist, sndr_terms=False)
     errors = []
     for code, alpha in TRANSISTOR_RINGDOWNS.items():
         run = Path(folder) / f"ringdown_{code}"
@@ -115,6 +119,9 @@ def main(argv=None):
     except (spice.SimulationError, EstimatorError, OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if arguments.bench == "model":
+        print("note: the noise terms are an estimate from .noise of each path, because ngspice has no "
+              "periodic noise analysis and its devices are silent in transient", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
