@@ -25,9 +25,9 @@ plan is in doc/design_review.rst and the design failures met on the way in doc/f
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-20 at commit "Behavioural model from block
-simulations, its agreement bench, the sequencer's OpenROAD flow, and the planted Cf unit fault"
-(`bash .ci/run`), written by `python3 -m tis.results --markdown` from that run's report; the
+Figures from the clean-clone CI run of 2026-12-20 at commit "Model bench notes that its noise
+terms are an estimate from .noise; datasheet on the model's draws and settling phases; failure note
+on where the per-state charge comes from" (`bash .ci/run`), written by `python3 -m tis.results --markdown` from that run's report; the
 datasheet carries the same table (doc/results.rst). Each figure is the worst over the row's
 corners and samples. "Drawn OTA and CMFB" means that both are simulated from their extracted
 layout (fingers merged) in both resonators, with every other block from its schematic; no other
@@ -154,23 +154,26 @@ also need matplotlib, which CI does not install. The IHP SG13G2 kit is taken fro
 ## CI time
 
 The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, CI=true, 8 cores, nothing
-else running) at the commit named under Results took 32 minutes of wall time and 236 CPU minutes
-(user and system), against a budget of 240, so 4 CPU minutes are left. On two cores it would take
-about 118 minutes if the CPU time stayed the same (an estimate; no run on two cores was made). Part
-of the CPU time is the contention of eight parallel runs: the model's two settling runs took 53 to
-67 CPU s at typical alone and 195 to 290 s inside CI. It ended with SIGNOFF OPEN for both
-configurations, and `.ci/run` exited 0.
+else running) at the commit named under Results took 33 minutes of wall time and 238.5 CPU
+minutes (user and system), against a budget of 240, so only 1.5 CPU minutes are left; the run
+before it, at commit "Behavioural model from block simulations ...", took 32 minutes and 236. On
+two cores it would take about 119 minutes if the CPU time stayed the same (an estimate; no run on
+two cores was made). Part of the CPU time is the contention of eight parallel runs: the model's
+two settling runs took 53 to 67 CPU s at typical alone and 147 to 303 s inside CI. The run ended
+with SIGNOFF OPEN for both configurations, and `.ci/run` exited 0.
 
 | bench | runs | CPU minutes | CPU s per simulated ns at typical |
 |---|---|---|---|
-| model (block simulations and three 65,536-sample loops) | 12 | 65 | |
-| agreement (two transistor ring-downs, two settling runs) | 4 | 23 | |
-| ringdown_ap9, _a0, _am9 | 36 | 48 | 0.09 to 0.11 |
-| tone_a0, _ap9, _am9 | 6 | 45 | 0.18 |
-| startup | 4 | 14 | 0.19 |
-| ip (sequencer's gate netlist) | 1 | 9 | 2.4 |
-| ota_settle, ota_ac, comparator | 32 | 9 | |
-| sequencer flow and benches, faults (one model run), the ota configuration and the build | | 22 | |
+| model (block simulations and three 65,536-sample loops) | 12 | 66 | |
+| agreement (two transistor ring-downs, two settling runs) | 4 | 25 | |
+| ringdown_ap9, _a0, _am9 | 36 | 46 | 0.09 to 0.11 |
+| tone_a0, _ap9, _am9 | 6 | 47 | 0.18 to 0.20 |
+| startup | 4 | 14 | 0.16 |
+| ip (sequencer's gate netlist) | 1 | 9 | 2.3 |
+| ota_settle, ota_ac, comparator | 32 | 8 | |
+| sequencer flow and benches, faults (one model run), the ota configuration and the build | | 24 | |
 
-In the model, R1's two settling runs at half clock rate take two thirds to three quarters of the CPU time and the
-loops 3 to 5 s. A bench added to CI must first free its CPU time elsewhere.
+In the model, R1's two settling runs at half clock rate take two thirds to three quarters of the
+CPU time and the loops 3 to 5 s. A bench added to CI must first free its CPU time elsewhere. The
+settling runs keep ngspice's trtol of 1 that the ota_settle row needs; running the model's copies
+at the analog default of 7 is the first place to look.
