@@ -82,14 +82,16 @@ is pending, as is ota_gain here.
 The model's rows take every parameter from block simulations at the run's corner and sample
 (datasheet, Behavioural model). At typical the model reads 64.5, 73.9 and 62.2 dB at +0.9, 0 and
 -0.9, and the stretch row (72 dB at alpha 0) is met there and at ff_1v32_125c and missed at the
-slow corners (61.6 dB at ss_1v08_m40c); it gates nothing. The SNDR rows miss where the OTA rows
-miss: at -0.9 the settling fraction of R1 reaches 2.9 % at the slow corners, and at ff_1v32_125c
-the OTA's gain falls from 50.7 dB to about 37 dB at 0.4 V of swing. Over the mismatch run, code 0
+slow corners (61.6 and 63.1 dB); it gates nothing. The SNDR rows miss where the OTA rows miss: at
+-0.9 the settling fraction of R1 reaches 2.9 % at the slow corners (46 to 47 dB), at +0.9 the
+model reads 61.7 dB at ss_1v08_125c and 59.6 dB at ff_1v32_125c, where the OTA's gain falls from
+50.7 dB to about 37 dB at 0.4 V of swing. Over the mismatch run, code 0
 reads 44 to 56 dB: R1's switches leave a different charge in each of the four states, a tone at
 fs/4 in the middle of the code 0 band, which is the second review's case R1. The model's centre
 agrees with the transistor ring-down within 0.27 % at typical and 1.23 % at ff_1v32_125c, and is
 10 to 13 % off at the slow corners, where the transistors lose the 2 alpha term (centre_ap9). Each
-of these stands in signoff/pending with its attempts in the failure notes.
+of these stands in signoff/pending with its reason. The failure notes (Model) give the attempts on
+the agreement; no design change has been tried yet for the SNDR rows.
 
 The sequencer's flow routes with no violation and has 0.455 ns of setup and 0.065 ns of hold slack
 at the slow and fast corners with the 5 % derate. The power row still takes the synthesized
