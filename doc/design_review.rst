@@ -39,9 +39,9 @@ Findings on the plan
      - serious
      - 70 fF units, each its own cap_cmim instance, banks interleaved when drawn, per-unit mismatch
        in the model.
-     - Every unit is its own instance in the resonator netlist, so the mismatch rows of the ring-down
-       draw each unit; the model reads every group of each bank with its sample's mismatch
-       (SNDR mismatch rows).
+     - Each group is one cap_cmim of its units' area, so its mismatch draw has the sigma of its
+       units together (review V3); the ring-down mismatch rows draw every group, and the model reads
+       every group of each bank with its sample's mismatch (SNDR mismatch rows).
    * - DR4
      - HOLD freezes the decisions, so R1 keeps a DC and fs/2 DAC input; a two-pole fit reads the
        centre 3.6 to 27 % off.
