@@ -9,11 +9,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .runtime import ANALYSIS
+
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 KIT_CELLS = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.MULTILINE)
-ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 INCLUDE = re.compile(r"^\.include\s+(?![/$])(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 ERROR = re.compile(r"^\s*(error|fatal)|timestep too small|aborted|doanalyses", re.IGNORECASE)
 
@@ -47,13 +48,14 @@ def run(deck, folder, name, params=None, header=None, netlist=None, includes=(),
     if header is None or netlist is None:
         header, netlist, _ = environment()
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
-    header, netlist = Path(header).resolve(), Path(netlist).resolve()
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
     title, _, body = (ROOT / (deck if "/" in deck else "benches/model/" + deck)).read_text().partition("\n")
     lines = [title, f".include {header}", f".include {netlist}", f".include {KIT_CELLS}"]
     lines += [inline(path) for path in includes]
     for key, value in (params or {}).items():
-        body = re.sub(rf"(^\.param\b.*?\b{key}\s*=\s*)\S+", rf"\g<1>{value}", body, flags=re.MULTILINE | re.IGNORECASE)
+        body, found = re.subn(rf"(^\.param\b.*?\b{key}\s*=\s*)\S+", rf"\g<1>{value}", body, flags=re.MULTILINE | re.IGNORECASE)
+        if not found:
+            raise SimulationError(f"{deck} has no .param {key} to set")
     (folder / f"{name}.sp").write_text("\n".join(lines) + "\n" + INCLUDE.sub(lambda m: inline(m.group(1)), body))
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
     with open(folder / f"{name}.log", "w") as log:
