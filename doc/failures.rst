@@ -485,6 +485,17 @@ Switch charge per state at code 0 under mismatch
    dummy half switches on the summing-node side of each integrating and sampling capacitor, and a
    sweep of the switch widths against this figure in the model.
 
+OTA transfer at the rail at ss, -40 C
+   The model's first OTA bench swept the differential input from -6 to 6 mV. At ss_1v08_m40c its
+   operating point at the first point failed every stepping method and settled with both outputs
+   at the rail, so the bench read the gain as -117 dB and the model's SNDR as 35 to 39 dB
+   (``signoff sim`` of the model). Starting each half of the sweep at zero input, and source
+   stepping alone, still found the rail at ss, -40 C, or stalled past 3 mV in saturation. Fix: the
+   sweep sets the output, and a servo at DC finds the input that gives it, so no point starts deep
+   in saturation; the bench also stops if the output common mode is more than 50 mV off 0.6 V.
+   The gain then read 61.4 dB there; typical and ff_1v32_125c kept their figures, and R1's OTA
+   at ss_1v08_125c read 53.4 dB against 54.0 dB from the input sweep.
+
 SNDR at -0.9 set by the model's settling term
    sndr_am9 reads 62.2 dB at typical and 57.3 to 61.3 dB over the mismatch run, and 46.0 to
    47.0 dB at the slow corners, where the settling fraction at -0.9 is 2.9 % (clean-clone CI run at
