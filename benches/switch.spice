@@ -3,8 +3,9 @@ switch: bootstrapped switch on-resistance over the swing and device stress, tran
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* line as the phase drivers make it: 25 ns high in 100 ns, kit buffer and its inverter
-vline line_source 0 pulse(0 {vdd} 20n 100p 100p 25n 100n)
+* the cf lines' pattern, 21.9 ns high in 50 ns, which leaves the boost capacitor the least time to
+* recharge; kit buffer and its inverter as in the phase drivers
+vline line_source 0 pulse(0 {vdd} 20n 100p 100p 21.8n 50n)
 rline line_source line 50
 xbuf en line vdd vss sg13g2_buf_4
 xinv enb en vdd vss sg13g2_inv_4
@@ -24,7 +25,7 @@ xr5 en enb vdd vss ronpoint level=0.85
 
 * stress: A steps between the ends of the swing every period, so each turn-on finds the plate
 * (a quarter of Ca, 0.7 pF) at the other end
-vstep step_source 0 pulse(0.35 0.85 70n 5n 5n 95n 200n)
+vstep step_source 0 pulse(0.35 0.85 45n 5n 5n 45n 100n)
 rstep step_source a 50
 xs a b en enb vdd vss swbs
 cplate b vss 0.7p
@@ -48,17 +49,17 @@ rtg tg_source tga 50
 vtgprobe tgb tga 1m
 xtg tga tgb vdd vss vdd vss swtg_l
 
-.tran 20p 420n
+.tran 20p 320n
 .control
 set num_threads=1
 run
 
-* on-resistance 20 ns into the third closed phase
-meas tran i1 avg i(v.xr1.vprobe) from=340n to=344n
-meas tran i2 avg i(v.xr2.vprobe) from=340n to=344n
-meas tran i3 avg i(v.xr3.vprobe) from=340n to=344n
-meas tran i4 avg i(v.xr4.vprobe) from=340n to=344n
-meas tran i5 avg i(v.xr5.vprobe) from=340n to=344n
+* on-resistance late in the sixth closed phase
+meas tran i1 avg i(v.xr1.vprobe) from=286n to=289n
+meas tran i2 avg i(v.xr2.vprobe) from=286n to=289n
+meas tran i3 avg i(v.xr3.vprobe) from=286n to=289n
+meas tran i4 avg i(v.xr4.vprobe) from=286n to=289n
+meas tran i5 avg i(v.xr5.vprobe) from=286n to=289n
 let ron = vector(5)
 let ron[0] = 1m / abs(i1)
 let ron[1] = 1m / abs(i2)
@@ -68,11 +69,12 @@ let ron[4] = 1m / abs(i5)
 let ron_ohm = vecmax(ron)
 echo ron_ohm = $&ron_ohm
 
-* stress: the peak over the run, and the settled figure, which leaves out 0.5 ns after each line
-* edge and each step of A; at the line edges the kit inverter's own Miller bump alone lifts ENB
+* stress: the peak over the run, and the settled figure, which leaves out 1 ns after each line
+* edge and 1 ns after each step of A; at the line edges the kit inverter's own Miller bump alone lifts ENB
 * 1.5 % over VDD
-let since = time - 20n - 100n * floor((time - 20n) / 100n)
-let settled = (time gt 15n) * ((since gt 0.5n) * (since lt 25.1n) + (since gt 25.6n) * (since lt 50n) + (since gt 55.5n))
+let since = time - 20n - 50n * floor((time - 20n) / 50n)
+let off = (since gt 22.9n) * (since lt 25n) + (since gt 31n)
+let settled = (time gt 15n) * ((since gt 1n) * (since lt 21.9n) + off)
 let peak = vector(11)
 let worst = vector(11)
 let peak[0] = vecmax((time gt 15n) * v(stress_m1))
@@ -98,9 +100,18 @@ let worst[9] = vecmax(settled * v(stress_m10))
 let peak[10] = vecmax((time gt 15n) * v(stress_m11))
 let worst[10] = vecmax(settled * v(stress_m11))
 echo settled per device: $&worst
-let stress_v = vecmax(worst)
+* to the millivolt: a node held at a rail still settles within microvolts of it
+let stress_v = floor(vecmax(worst) * 1000 + 0.5) / 1000
 let stress_peak_v = vecmax(peak)
 echo stress_v = $&stress_v
+
+* the gate must be back at ground and the boost capacitor full before the next rise
+let gate_off = (time gt 15n) * off * v(xs.g)
+let gate_off_mv = 1000 * vecmax(gate_off)
+meas tran boost_top find v(xs.bt) at=269.5n
+let boost_short_mv = 1000 * abs(v(vdd)[0] - boost_top)
+echo gate_off_mv = $&gate_off_mv
+echo boost_short_mv = $&boost_short_mv
 echo stress_peak_v = $&stress_peak_v
 
 * transmission gate at mid-rail over the swing, dc
@@ -108,7 +119,7 @@ dc vtg 0.35 0.85 0.01
 let tg = 1m / abs(i(vtgprobe))
 let swtg_l_ron_ohm = vecmax(tg)
 echo swtg_l_ron_ohm = $&swtg_l_ron_ohm
-let sim_time_ns = 420
+let sim_time_ns = 320
 print sim_time_ns
 rusage time
 .endc

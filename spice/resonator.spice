@@ -207,24 +207,24 @@ xs3n_s s3nt SP ph1 VDD VSS swn_s m={ksw}
 * capacitor whose summing plate is already isolated and cannot change the stored state
 xca1 ca1t ca1o cgroup cu={cu} n=40
 xca1_sp ca1t SP ph0 VDD VSS swn_l m={ksw}
-xca1_op ca1o OP pl0 pl0_b VDD VSS swtg_l m={ksw}
+xca1_op OP ca1o pl0 pl0_b VDD VSS swbs m={ksw}
 xca1_sn ca1t SN ph2 VDD VSS swn_l m={ksw}
-xca1_on ca1o ON pl2 pl2_b VDD VSS swtg_l m={ksw}
+xca1_on ON ca1o pl2 pl2_b VDD VSS swbs m={ksw}
 xca2 ca2t ca2o cgroup cu={cu} n=40
 xca2_sn ca2t SN ph0 VDD VSS swn_l m={ksw}
-xca2_on ca2o ON pl0 pl0_b VDD VSS swtg_l m={ksw}
+xca2_on ON ca2o pl0 pl0_b VDD VSS swbs m={ksw}
 xca2_sp ca2t SP ph2 VDD VSS swn_l m={ksw}
-xca2_op ca2o OP pl2 pl2_b VDD VSS swtg_l m={ksw}
+xca2_op OP ca2o pl2 pl2_b VDD VSS swbs m={ksw}
 xcb1 cb1t cb1o cgroup cu={cu} n=40
 xcb1_sp cb1t SP ph1 VDD VSS swn_l m={ksw}
-xcb1_op cb1o OP pl1 pl1_b VDD VSS swtg_l m={ksw}
+xcb1_op OP cb1o pl1 pl1_b VDD VSS swbs m={ksw}
 xcb1_sn cb1t SN ph3 VDD VSS swn_l m={ksw}
-xcb1_on cb1o ON pl3 pl3_b VDD VSS swtg_l m={ksw}
+xcb1_on ON cb1o pl3 pl3_b VDD VSS swbs m={ksw}
 xcb2 cb2t cb2o cgroup cu={cu} n=40
 xcb2_sn cb2t SN ph1 VDD VSS swn_l m={ksw}
-xcb2_on cb2o ON pl1 pl1_b VDD VSS swtg_l m={ksw}
+xcb2_on ON cb2o pl1 pl1_b VDD VSS swbs m={ksw}
 xcb2_sp cb2t SP ph3 VDD VSS swn_l m={ksw}
-xcb2_op cb2o OP pl3 pl3_b VDD VSS swtg_l m={ksw}
+xcb2_op OP cb2o pl3 pl3_b VDD VSS swbs m={ksw}
 
 * cf: samples the output against bo in one phase, injects 2 alpha v[n-1] in the next
 * trim adds 0.3 % to each cf group, which cancels the shift of alpha from finite gain and settling at typical
@@ -232,30 +232,30 @@ xbop bop VCMX pe VDD VSS swn_l m={ksw}
 xbon bon VCMX pe VDD VSS swn_l m={ksw}
 
 xf1p f1pt f1pi cgroup cu={cu} n={72*(1+trim)}
-xf1p_o f1pi OP a1 a1_b VDD VSS swtg_l m={ksw}
-xf1p_vcm f1pi VCM fv1 fv1_b VDD VSS swtg_l m={ksw}
+xf1p_o OP f1pi a1 a1_b VDD VSS swbs m={ksw}
+xf1p_vcm VCM f1pi fv1 fv1_b VDD VSS swbs m={ksw}
 xf1p_bo f1pt bop a1 VDD VSS swn_l m={ksw}
 xf1p_vcmx f1pt VCMX zc VDD VSS swn_s m={ksw}
 xf1p_sp f1pt SP ip1 VDD VSS swn_l m={ksw}
 xf1p_sn f1pt SN in1 VDD VSS swn_l m={ksw}
 xf1n f1nt f1ni cgroup cu={cu} n={72*(1+trim)}
-xf1n_o f1ni ON a1 a1_b VDD VSS swtg_l m={ksw}
-xf1n_vcm f1ni VCM fv1 fv1_b VDD VSS swtg_l m={ksw}
+xf1n_o ON f1ni a1 a1_b VDD VSS swbs m={ksw}
+xf1n_vcm VCM f1ni fv1 fv1_b VDD VSS swbs m={ksw}
 xf1n_bo f1nt bon a1 VDD VSS swn_l m={ksw}
 xf1n_vcmx f1nt VCMX zc VDD VSS swn_s m={ksw}
 xf1n_sn f1nt SN ip1 VDD VSS swn_l m={ksw}
 xf1n_sp f1nt SP in1 VDD VSS swn_l m={ksw}
 
 xf2p f2pt f2pi cgroup cu={cu} n={72*(1+trim)}
-xf2p_o f2pi OP a2 a2_b VDD VSS swtg_l m={ksw}
-xf2p_vcm f2pi VCM fv2 fv2_b VDD VSS swtg_l m={ksw}
+xf2p_o OP f2pi a2 a2_b VDD VSS swbs m={ksw}
+xf2p_vcm VCM f2pi fv2 fv2_b VDD VSS swbs m={ksw}
 xf2p_bo f2pt bop a2 VDD VSS swn_l m={ksw}
 xf2p_vcmx f2pt VCMX zc VDD VSS swn_s m={ksw}
 xf2p_sp f2pt SP ip2 VDD VSS swn_l m={ksw}
 xf2p_sn f2pt SN in2 VDD VSS swn_l m={ksw}
 xf2n f2nt f2ni cgroup cu={cu} n={72*(1+trim)}
-xf2n_o f2ni ON a2 a2_b VDD VSS swtg_l m={ksw}
-xf2n_vcm f2ni VCM fv2 fv2_b VDD VSS swtg_l m={ksw}
+xf2n_o ON f2ni a2 a2_b VDD VSS swbs m={ksw}
+xf2n_vcm VCM f2ni fv2 fv2_b VDD VSS swbs m={ksw}
 xf2n_bo f2nt bon a2 VDD VSS swn_l m={ksw}
 xf2n_vcmx f2nt VCMX zc VDD VSS swn_s m={ksw}
 xf2n_sn f2nt SN ip2 VDD VSS swn_l m={ksw}
