@@ -18,10 +18,26 @@ SOURCES = {
 }
 DRAWN = "transistors, drawn OTA and CMFB"
 WORST = re.compile(r"^(?P<value>\S+ ?\S*) \((?P<limit>at (?:most|least) [^)]*)\)(?: at (?P<where>[^;]*))?")
+STRETCH = re.compile(r"^stretch row (?P<name>\S+), [^:]*: (?P<text>.*)$")
+
+
+def items(check, specs):
+    """The check's items, with each stretch row, which the report gives as a note, at its place in specs."""
+    found = list(check["items"])
+    order = list(specs)
+    for note in check.get("notes", []):
+        stretch = STRETCH.match(note)
+        if not stretch:
+            continue
+        row = {"name": stretch["name"], "status": "stretch", "text": stretch["text"]}
+        place = order.index(row["name"]) if row["name"] in order else len(order)
+        later = [k for k, item in enumerate(found) if item["name"] in order and order.index(item["name"]) > place]
+        found.insert(later[0] if later else len(found), row)
+    return found
 
 
 def rows(report, specs):
-    for item in report["checks"]["spec"]["items"]:
+    for item in items(report["checks"]["spec"], specs):
         spec = specs.get(item["name"], {})
         bench = spec.get("figure", "?.").split(".")[0]
         found = WORST.match(item["text"])
@@ -30,7 +46,7 @@ def rows(report, specs):
         else:
             figure, limit, where = item["text"], "", ""
         status = {"pass": "met", "fail": "pending" if "pending" in item else "missed"}.get(item["status"], item["status"])
-        if spec.get("stretch"):
+        if spec.get("stretch") or item["status"] == "stretch":
             status = "stretch, gates nothing"
         if limit and spec.get("unit"):
             limit = f"{limit} {spec['unit']}"
