@@ -37,8 +37,8 @@ Findings on the plan
      - A period-2 bank gain error folds the noise at fs/2 - fc into the 2.871 MHz band (65 dB worst
        of 10 samples with 50 fF units).
      - serious
-     - 70 fF units, each its own cap_cmim instance, banks interleaved when drawn, per-unit mismatch
-       in the model.
+     - 70 fF units, each group of units one cap_cmim instance of their total area, banks
+       interleaved when drawn, and every group drawn with its own mismatch in the model.
      - Each group is one cap_cmim of its units' area, so its mismatch draw has the sigma of its
        units together (review V3); the ring-down mismatch rows draw every group, and the model reads
        every group of each bank with its sample's mismatch (SNDR mismatch rows).
@@ -77,7 +77,8 @@ Findings on the plan
        reaches d_cosim through an adc_bridge from a pulse source, because a digital clock source
        made the Icarus shim report errors that void the run.
      - Every bench prints cpu_s_per_ns; the README records the CPU minutes of the whole CI run,
-       170 against the budget of 240 (V3).
+       238.5 against the budget of 240 in the clean-clone run at commit "Model bench notes that its
+       noise terms are an estimate from .noise; ..." (V3).
    * - DR9
      - The power table summed to 4.06 mW, not 3.5 mW, and 40 flip-flops take about 0.6 mW.
      - minor
