@@ -368,7 +368,7 @@ Tone run aborted at ss, 1.08 V, -40 C
 
 Late-starting ring-down
    4 of 17 held ring-downs of the landed circuit stayed quiet for their first four-state cycle, and
-   one mismatch sample then read 5.8 %. A run of this session shows the mechanism: with the output
+   one mismatch sample then read 5.8 %. One late ring-down shows the mechanism: with the output
    common mode at 1.18 V after the clear, R1's differential output stayed within 0.4 mV for 90 ns
    and rang only once the common mode came off the rail, one four-state cycle late. The transient
    operating point of the landed benches left the CMFB plates and VCTL at a different charge in
