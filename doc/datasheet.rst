@@ -14,8 +14,10 @@ Each resonator realizes v[n] = 2 alpha v[n-1] - v[n-2] + alpha u[n-1] - u[n-2], 
 u1 = b1 x - a1 y into the first resonator (R1) and u2 = c1 v1 - a2 y into the second (R2). The
 coefficients are b1 = a1 = 0.25, c1 = 0.25 and a2 = 0.125, so the noise transfer function is
 (1 - T(z))^2 with T(z) = (z^-2 - alpha z^-1) / (alpha z^-1 - 1). The behavioural loop of these
-equations gives 78 to 81 dB of quantization-limited SNR at -6 dBFS and peaks of 0.45 V (R1) and
-0.36 V (R2) differential.
+equations (tis.loop), run for 65,536 samples after 1,024 of lead-in on a -6 dBFS tone 50 kHz above
+each centre, gives 78.2, 81.4 and 79.0 dB of quantization-limited SNR in the 200 kHz band at
+alpha = +0.9, 0 and -0.9 (the SNDR estimator of tis.estimators). Its peaks are 0.45 V in R1 and
+0.36 V in R2 differential, both at -0.9.
 
 Changes from the published circuit
 ----------------------------------
