@@ -17,6 +17,7 @@ rvcm vcm_source vcm 50
 vvcmx vcmx_source 0 0.3
 rvcmx vcmx_source vcmx 50
 ibias vdd ibias 10u
+rbiassource vdd ibias 10e6
 
 * differential input, tone amplitude in volts peak differential
 vinp inp_source 0 sin(0.6 {tone/2} {ftone} 0 0 0)

@@ -17,6 +17,7 @@ rvcm vcm_source vcm 50
 vvcmx vcmx_source 0 0.3
 rvcmx vcmx_source vcmx 50
 ibias vdd ibias 10u
+rbiassource vdd ibias 10e6
 
 * full-scale differential step once the loop runs
 vinp inp_source 0 pwl(0 0.6 400n 0.6 400.1n 0.85)
@@ -35,7 +36,13 @@ valpha1 alpha1_source 0 {code1*dvdd}
 ralpha1 alpha1_source alpha1 50
 valpha0 alpha0_source 0 {code0*dvdd}
 ralpha0 alpha0_source alpha0 50
-xseq dvdd 0 clk rst_n 0 alpha1 alpha0 0 0
+vhold hold_source 0 0
+rhold hold_source hold 50
+vcmpa cmpa_source 0 0
+rcmpa cmpa_source cmpa 50
+vcmpb cmpb_source 0 0
+rcmpb cmpb_source cmpb 50
+xseq dvdd 0 clk rst_n hold alpha1 alpha0 cmpa cmpb
 + ph0 ph1 ph2 ph3 pe cp1 cp2 a1 a2 fv1 fv2 zc ip1 in1 ip2 in2 d1p d1n d2p d2n
 + sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 clr lata latb dout0 dout1 dclk pl0 pl1 pl2 pl3
 + sequencer

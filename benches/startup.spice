@@ -17,6 +17,7 @@ rvcm vcm_source vcm 50
 vvcmx vcmx_source 0 pwl(0 0 {ramp} 0.3)
 rvcmx vcmx_source vcmx 50
 ibias vdd ibias pwl(0 0 {ramp} 10u)
+rbiassource vdd ibias 10e6
 
 vinp inp_source 0 pwl(0 0 {ramp} 0.6)
 rinp inp_source inp 50
@@ -30,9 +31,12 @@ rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {release} 0 {release+100p} {dvdd})
 rrst rst_source rst_n 50
 * alpha 0, loop running
-vhold hold 0 0
-valpha1 alpha1 0 0
-valpha0 alpha0 0 0
+vhold hold_source 0 0
+rhold hold_source hold 50
+valpha1 alpha1_source 0 0
+ralpha1 alpha1_source alpha1 50
+valpha0 alpha0_source 0 0
+ralpha0 alpha0_source alpha0 50
 
 xip vdd 0 dvdd 0 inp inn vrefp vrefn vcm vcmx ibias clk rst_n hold alpha1 alpha0 dout1 dout0 dclk modulator
 xload0 dout0_load dout0 dvdd 0 sg13g2_buf_1

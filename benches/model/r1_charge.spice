@@ -16,6 +16,7 @@ rvcm vcm_source vcm 50
 vvcmx vcmx_source 0 0.3
 rvcmx vcmx_source vcmx 50
 ibias vdd ibias 10u
+rbiassource vdd ibias 10e6
 
 * inputs at the common mode
 vinp inp_source 0 0.6
@@ -30,7 +31,17 @@ rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 100n 0 100.1n {dvdd})
 rrst rst_source rst_n 50
 * code 0, hold, decisions low
-xseq dvdd 0 clk rst_n dvdd 0 0 0 0
+vhold hold_source 0 {dvdd}
+rhold hold_source hold 50
+valpha1 alpha1_source 0 0
+ralpha1 alpha1_source alpha1 50
+valpha0 alpha0_source 0 0
+ralpha0 alpha0_source alpha0 50
+vcmpa cmpa_source 0 0
+rcmpa cmpa_source cmpa 50
+vcmpb cmpb_source 0 0
+rcmpb cmpb_source cmpb 50
+xseq dvdd 0 clk rst_n hold alpha1 alpha0 cmpa cmpb
 + ph0 ph1 ph2 ph3 pe cp1 cp2 a1 a2 fv1 fv2 zc ip1 in1 ip2 in2 d1p d1n d2p d2n
 + sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 clr lata latb dout0 dout1 dclk pl0 pl1 pl2 pl3
 + sequencer
