@@ -96,22 +96,22 @@ N 20 1040 50 1040 {lab=bt}
 C {devices/lab_pin.sym} 50 1040 2 0 {name=l20 sig_type=std_logic lab=bt}
 T {top plate onto the gate} 110 1010 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=M6
-l=0.5u
-w=0.3u
+l=0.13u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 20 1270 20 1240 {lab=bt}
-C {devices/lab_pin.sym} 20 1240 3 0 {name=l21 sig_type=std_logic lab=bt}
+N 20 1270 20 1240 {lab=VDD}
+C {devices/lab_pin.sym} 20 1240 3 0 {name=l21 sig_type=std_logic lab=VDD}
 N 20 1330 20 1360 {lab=p}
 C {devices/lab_pin.sym} 20 1360 1 0 {name=l22 sig_type=std_logic lab=p}
-N -20 1300 -60 1300 {lab=g}
-C {devices/lab_pin.sym} -60 1300 0 0 {name=l23 sig_type=std_logic lab=g}
-N 20 1300 50 1300 {lab=bt}
-C {devices/lab_pin.sym} 50 1300 2 0 {name=l24 sig_type=std_logic lab=bt}
-T {weak, so M7 overpowers it at the rising edge} 110 1270 0 0 0.2 0.2 {}
+N -20 1300 -60 1300 {lab=EN}
+C {devices/lab_pin.sym} -60 1300 0 0 {name=l23 sig_type=std_logic lab=EN}
+N 20 1300 50 1300 {lab=VDD}
+C {devices/lab_pin.sym} 50 1300 2 0 {name=l24 sig_type=std_logic lab=VDD}
+T {M5's gate to VDD while the line is low, and off before M7 pulls it down} 110 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=M7
 l=0.13u
 w=1u
