@@ -259,6 +259,23 @@ Mid-rail transmission gate barely on
    At 1.08 V, ss, -40 C both devices are nearly off around 0.6 V. Fix: L of 0.4 um (n) and 0.3 um
    (p), where the threshold is lower, and the width ratio chosen for least gate area.
 
+Bootstrapped gate left half on at ss, 1.08 V, -40 C
+   The first swbs pulled M5's gate up to the boost capacitor's top plate through a weak PMOS whose
+   own gate was the switch gate. After a turn-off that node dipped below ground, the weak PMOS was
+   off with the top plate near 0.7 V, and M5 stayed on: VDD fed the gate pull-down through M4 and
+   M5, the gate rested at 0.25 V and the boost capacitor never refilled. ringdown_ap9 at
+   ss_1v08_m40c stopped with "Timestep too small" at 560 ns (``signoff sim``). The cell bench had
+   missed it because its line stayed low for 75 ns. Fix: M6 pulls M5's gate to VDD, gated by the
+   line itself, so it is off before M7 pulls the node down and on at once after the turn-off. The
+   switch bench now drives the cf lines' pattern (28 ns low) and checks the gate's return
+   (switch_gate_off) and the boost charge before each rise (switch_boost).
+
+Bottom plate of the boost capacitor below ground
+   At the turn-on, M5 draws the gate's charge from the top plate while the bottom plate floats
+   between M2 and M3, and the bottom plate fell 0.11 V below ground at ff_1v32_125c, putting
+   1.41 V across M7. Fix: M11, gated by the line, holds the bottom plate near A until M3 takes
+   over (peak 1.37 V, settled 1.32 V, ``signoff sim`` of switch).
+
 Comparator bench gave no figure for a wrong decision
    A wrong decision left the crossing measure empty. Fix: guard terms force a crossing at the
    window edges, and the held state is checked before and after each decision.
