@@ -3,10 +3,27 @@ ota_ac: first-resonator ota and cmfb, differential and common-mode loop gain at 
 .param vcm=0.6 vcmx=0.3
 .param unit_side=6.78u
 
+* boost ratio of swbs with A at 0.6 V, g - bb over vdd in the switch bench's transient at 340 to 344 ns
+* the ratio is 0.8195 at ss_1v08, 0.7998 at tt_1v20 and 0.7750 at ff_1v32, within 0.1 % from -40 to 125 C
+* it moves mostly with the boost capacitor's mim corner, so the kit's cap_carea picks the value
+.param boost_ratio = {cap_carea > 1.6e-15 ? 0.8195 : (cap_carea < 1.4e-15 ? 0.7750 : 0.7998)}
+.param boost = {boost_ratio * vdd}
+
+* output switch with its line held high
+* the boost capacitor is open at dc, so a source through 1 GH holds the gate at bb + boost at dc only
+* checked once against the switch bench's transient at every corner and temperature, with one more
+* switch closed at 0.6 V in a copy of this deck: the gate to A agreed within 0.9 mV and a unit's
+* on-resistance within 0.3 % (106.5 against 106.8 ohm at ss, 1.08 V, -40 C)
+.subckt output_switch a b en vdd vss
+xswitch a b en vss vdd vss swbs m=4
+bservo servo 0 v = v(xswitch.bb) + {boost}
+lservo servo xswitch.g 1e9
+.ends
+
 * transfer-phase network of one resonator half pair, code 0.9: cf, calpha and cs at the summing node
 .subckt network_alpha outp outn sump sumn vcm vcmx en vdd vss
-xtgp outp fbp en vss vdd vss swtg_l m=4
-xtgn outn fbn en vss vdd vss swtg_l m=4
+xoutp outp fbp en vdd vss output_switch
+xoutn outn fbn en vdd vss output_switch
 xcip fbp plp cap_cmim w={unit_side} l={unit_side} m=40
 xcin fbn pln cap_cmim w={unit_side} l={unit_side} m=40
 xswp sumn plp en vdd vss swn_l m=4
@@ -25,8 +42,8 @@ xr2n outn vcmx cap_cmim w=17.3u l=17.3u m=1
 
 * code 0: both alpha paths open, cs alone at the summing node
 .subckt network_zero outp outn sump sumn vcm vcmx en vdd vss
-xtgp outp fbp en vss vdd vss swtg_l m=4
-xtgn outn fbn en vss vdd vss swtg_l m=4
+xoutp outp fbp en vdd vss output_switch
+xoutn outn fbn en vdd vss output_switch
 xcip fbp plp cap_cmim w={unit_side} l={unit_side} m=40
 xcin fbn pln cap_cmim w={unit_side} l={unit_side} m=40
 xswp sumn plp en vdd vss swn_l m=4
@@ -106,9 +123,49 @@ xnetc_z outc_p_z outc_n_z sumc_p_z sumc_n_z vcm vcmx vdd vdd vss network_zero
 * without the output levels the cold ss operating point can latch with both outputs at vdd
 .nodeset v(outd_p_a)=0.6 v(outd_n_a)=0.6 v(outc_p_a)=0.6 v(outc_n_a)=0.6 v(outd_p_z)=0.6 v(outd_n_z)=0.6 v(outc_p_z)=0.6 v(outc_n_z)=0.6
 
+* the boosted gates' target, for the check at the operating point
+vboost boost_target 0 {boost}
+
 .control
 set num_threads=1
+option keepopinfo
 ac dec 40 10 10e9
+
+* nodes held through 1 GH and the otas' output common mode, at the operating point
+* a transient-start fallback leaves them far off (0.9 V and 0.6 V in a forced one), so the margins are
+* then withheld and their rows fail
+setplot op1
+let held = vector(18)
+let held[0] = v(xnetd_a.xoutp.xswitch.g) - v(xnetd_a.xoutp.xswitch.bb) - v(boost_target)
+let held[1] = v(xnetd_a.xoutn.xswitch.g) - v(xnetd_a.xoutn.xswitch.bb) - v(boost_target)
+let held[2] = v(xnetc_a.xoutp.xswitch.g) - v(xnetc_a.xoutp.xswitch.bb) - v(boost_target)
+let held[3] = v(xnetc_a.xoutn.xswitch.g) - v(xnetc_a.xoutn.xswitch.bb) - v(boost_target)
+let held[4] = v(xnetd_z.xoutp.xswitch.g) - v(xnetd_z.xoutp.xswitch.bb) - v(boost_target)
+let held[5] = v(xnetd_z.xoutn.xswitch.g) - v(xnetd_z.xoutn.xswitch.bb) - v(boost_target)
+let held[6] = v(xnetc_z.xoutp.xswitch.g) - v(xnetc_z.xoutp.xswitch.bb) - v(boost_target)
+let held[7] = v(xnetc_z.xoutn.xswitch.g) - v(xnetc_z.xoutn.xswitch.bb) - v(boost_target)
+let held[8] = v(xalpha.vctld) - v(vbref) - (v(outd_p_a) + v(outd_n_a)) / 2 + v(vcm)
+let held[9] = v(ctly_a) - v(vbref) - (v(outc_p_a) + v(outc_n_a)) / 2 + v(vcm)
+let held[10] = v(xzero.vctld) - v(vbref) - (v(outd_p_z) + v(outd_n_z)) / 2 + v(vcm)
+let held[11] = v(ctly_z) - v(vbref) - (v(outc_p_z) + v(outc_n_z)) / 2 + v(vcm)
+let held[12] = v(ctlx_a) - v(ctly_a)
+let held[13] = v(ctlx_z) - v(ctly_z)
+let held[14] = v(sumc_p_a) - v(vcmx)
+let held[15] = v(sumc_n_a) - v(vcmx)
+let held[16] = v(sumc_p_z) - v(vcmx)
+let held[17] = v(sumc_n_z) - v(vcmx)
+let common = vector(4)
+let common[0] = (v(outd_p_a) + v(outd_n_a)) / 2 - v(vcm)
+let common[1] = (v(outc_p_a) + v(outc_n_a)) / 2 - v(vcm)
+let common[2] = (v(outd_p_z) + v(outd_n_z)) / 2 - v(vcm)
+let common[3] = (v(outc_p_z) + v(outc_n_z)) / 2 - v(vcm)
+let servo_error_mv = floor(1e6 * vecmax(abs(held)) + 0.5) / 1000
+let out_cm_error_mv = floor(1e6 * vecmax(abs(common)) + 0.5) / 1000
+echo servo_error_mv = $&servo_error_mv
+echo out_cm_error_mv = $&out_cm_error_mv
+let trusted = (servo_error_mv lt 1) * (out_cm_error_mv lt 50)
+set trusted = $&trusted
+setplot ac1
 
 * loop gains, positive at dc
 let gain_a = (v(outd_p_a) - v(outd_n_a)) / (v(ind_p_a) - v(ind_n_a))
@@ -145,9 +202,13 @@ let cm_pm = min(cmpm_a, cmpm_z)
 let ugf_alpha_mhz = ugf_a / 1e6
 let ugf_zero_mhz = ugf_z / 1e6
 let cm_ugf_mhz = max(cmugf_a, cmugf_z) / 1e6
-echo dc_gain_db = $&dc_gain
-echo pm_deg = $&pm
-echo cm_pm_deg = $&cm_pm
+if $trusted
+  echo dc_gain_db = $&dc_gain
+  echo pm_deg = $&pm
+  echo cm_pm_deg = $&cm_pm
+else
+  echo margins withheld because the operating point missed its servo targets or output common mode
+end
 echo ugf_alpha_mhz = $&ugf_alpha_mhz
 echo ugf_zero_mhz = $&ugf_zero_mhz
 echo cm_ugf_mhz = $&cm_ugf_mhz
