@@ -49,7 +49,7 @@ module sequencer (
 );
 
     // lines high in reset and clear
-    localparam logic [37:0] CLEAR_LINES = 38'h3C_1000_0E7F;
+    localparam logic [37:0] CLEAR_LINES = 38'h00_1000_087F;
 
     logic [1:0]  release_sync;
     logic        started;
@@ -155,7 +155,7 @@ module sequencer (
     assign dclk_next  = count >= 4'd4 && count <= 4'd11;
 
     assign next_lines = {
-        l2 && parity || clear, l1 && parity || clear, l2 && !parity || clear, l1 && !parity || clear,
+        l2 && parity, l1 && parity, l2 && !parity, l1 && !parity,
         dclk_next, dout1_next, dout0_next,
         latch_b && !hold && !clear,
         latch_a && !hold && !clear,
@@ -167,7 +167,7 @@ module sequencer (
         p1 && negative && !clear, p1 && positive && !clear,
         p2 && negative && !clear, p2 && positive && !clear,
         zero || clear,
-        p1 || zero || clear, p2 || zero || clear,
+        p1, p2,
         p2 && !zero && !clear, p1 && !zero && !clear,
         p2 || clear, p1 || clear,
         e1 || e2 || clear,
