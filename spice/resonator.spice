@@ -200,7 +200,7 @@ xs3n_s s3nt SP ph1 VDD VSS swn_s m={ksw}
 + ph0 ph1 ph2 ph3 pe cp1 cp2 a1 a2 fv1 fv2 zc ip1 in1 ip2 in2 d1p d1n d2p d2n
 + sp0 sp1 sp2 sp3 sn0 sn1 sn2 sn3 clr pl0 pl1 pl2 pl3
 + ph0_b ph1_b ph2_b ph3_b a1_b a2_b zc_b d1p_b d1n_b d2p_b d2n_b sp0_b sp1_b sp2_b sp3_b sn0_b sn1_b sn2_b sn3_b pl0_b pl1_b pl2_b pl3_b fv1_b fv2_b clr_b
-+ cu=70f ksw=4 kota=4 trim=0.003 span=300
++ cu=70f ksw=4 kota=4 trim=0.0045 span=300
 
 * ca serves p1 and cb p2; each moves to the other half on alternate uses, which gives -v[n-2]
 * the output plate opens one state after the summing plate, so its charge injection lands on a
@@ -227,7 +227,7 @@ xcb2_sp cb2t SP ph3 VDD VSS swn_l m={ksw}
 xcb2_op OP cb2o pl3 pl3_b VDD VSS swbs m={ksw}
 
 * cf: samples the output against bo in one phase, injects 2 alpha v[n-1] in the next
-* trim adds 0.3 % to each cf group, which cancels the shift of alpha from finite gain and settling at typical
+* trim adds 0.45 % to each cf group, which cancels the shift of alpha from finite gain and settling at typical
 xbop bop VCMX pe VDD VSS swn_l m={ksw}
 xbon bon VCMX pe VDD VSS swn_l m={ksw}
 
