@@ -48,8 +48,8 @@ module sequencer (
     output logic PL3
 );
 
-    // lines high in reset and clear
-    localparam logic [37:0] CLEAR_LINES = 38'h3C_1000_0E7F;
+    // reset value, the lines the clear holds high
+    localparam logic [37:0] CLEAR_LINES = 38'h00_1000_087F;
 
     logic [1:0]  release_sync;
     logic        started;
@@ -154,8 +154,12 @@ module sequencer (
     assign dout1_next = count == 4'd0 ? yb : lines[32];
     assign dclk_next  = count >= 4'd4 && count <= 4'd11;
 
+    // PL0 to PL3, FV1 and FV2 drive bootstrapped switches, whose boost
+    // capacitors charge only while the line is low, so they take no clear or
+    // code term and are low in reset. PL0 and FV2 rise at the first edge after
+    // release, so a reset shorter than six states leaves them short of charge.
     assign next_lines = {
-        l2 && parity || clear, l1 && parity || clear, l2 && !parity || clear, l1 && !parity || clear,
+        l2 && parity, l1 && parity, l2 && !parity, l1 && !parity,
         dclk_next, dout1_next, dout0_next,
         latch_b && !hold && !clear,
         latch_a && !hold && !clear,
@@ -167,7 +171,7 @@ module sequencer (
         p1 && negative && !clear, p1 && positive && !clear,
         p2 && negative && !clear, p2 && positive && !clear,
         zero || clear,
-        p1 || zero || clear, p2 || zero || clear,
+        p1, p2,
         p2 && !zero && !clear, p1 && !zero && !clear,
         p2 || clear, p1 || clear,
         e1 || e2 || clear,

@@ -7,6 +7,14 @@ module sequencer_tb;
     localparam real TOLERANCE = 0.001;
     localparam int  REPORTED = 40;
 
+    // the datasheet's shortest reset; a shorter one lets PL0 and FV2 rise
+    // at release before their boost capacitors have had six states low
+    localparam real RESET_WIDTH = 300.0;
+
+    // lines of bootstrapped switches: PL0 to PL3, A1, A2, FV1, FV2
+    localparam logic [37:0] BOOSTED = 38'h3C_0000_0780;
+    localparam real BOOST_LOW = 6 * PERIOD;
+
     // states in which each term is high, bit c for state c
     localparam logic [15:0] P1_STATES   = 16'b0000_0000_0111_1111;
     localparam logic [15:0] P2_STATES   = 16'b0111_1111_0000_0000;
@@ -63,8 +71,8 @@ module sequencer_tb;
         x[6] = p2 | clr;
         x[7] = p1 & ~z & ~clr;
         x[8] = p2 & ~z & ~clr;
-        x[9] = p2 | z | clr;
-        x[10] = p1 | z | clr;
+        x[9] = p2;
+        x[10] = p1;
         x[11] = z | clr;
         x[12] = p2 & pos & ~clr;
         x[13] = p2 & neg & ~clr;
@@ -84,10 +92,10 @@ module sequencer_tb;
         x[30] = LATB_STATES[c] & ~hold & ~clr;
         x[32:31] = dout;
         x[33] = DCLK_STATES[c];
-        x[34] = L1_STATES[c] & ~q | clr;
-        x[35] = L2_STATES[c] & ~q | clr;
-        x[36] = L1_STATES[c] & q | clr;
-        x[37] = L2_STATES[c] & q | clr;
+        x[34] = L1_STATES[c] & ~q;
+        x[35] = L2_STATES[c] & ~q;
+        x[36] = L1_STATES[c] & q;
+        x[37] = L2_STATES[c] & q;
         return x;
     endfunction
 
@@ -202,14 +210,15 @@ module sequencer_tb;
     logic [1:0] dout_model = 2'b00;
     real edge_time = 0.0;
     real steady_since = 1.0e12;
+    int  code_change_t = -1000;
     event cycle_start;
 
-    logic [37:0] clear_lines;
+    logic [37:0] reset_lines;
     initial begin
-        clear_lines = '0;
-        foreach (clear_lines[i])
-            if (i <= 6 || (i >= 9 && i <= 11) || i == 28 || i >= 34)
-                clear_lines[i] = 1'b1;
+        reset_lines = '0;
+        foreach (reset_lines[i])
+            if (i <= 6 || i == 11 || i == 28)
+                reset_lines[i] = 1'b1;
     end
 
     task automatic reset_model;
@@ -221,13 +230,14 @@ module sequencer_tb;
         yb_model = 0;
         dout_model = 2'b00;
         steady_since = 1.0e12;
+        code_change_t = -1000;
     endtask
 
     always @(negedge RST_N) begin
         reset_seen = 1;
         reset_model;
         #0.2;
-        compare_lines(clear_lines, "asynchronous reset");
+        compare_lines(reset_lines, "asynchronous reset");
         state_checks++;
     end
 
@@ -279,6 +289,7 @@ module sequencer_tb;
     always @(posedge CLK) begin
         int c;
         bit q, clr;
+        logic [1:0] code_before;
         edge_time = $realtime;
         if (!RST_N)
             edges_since_release = 0;
@@ -295,8 +306,12 @@ module sequencer_tb;
             if (t == 32)
                 steady_since = edge_time;
             if (c == 0) begin
-                if (q == 0)
+                if (q == 0) begin
+                    code_before = code_applied;
                     choose_at_cycle_start;
+                    if (code_applied != code_before)
+                        code_change_t = t;
+                end
                 dout_model = {yb_model, ya_model};
             end
             if (c == LOAD_A_STATE && !hold_applied && !clr)
@@ -307,10 +322,16 @@ module sequencer_tb;
                                          ya_model, yb_model, dout_model),
                           $sformatf("state %0d q %0d", c, q));
             state_checks++;
+        end else if (reset_seen && RST_N === 1'b1) begin
+            // count waits for the release synchroniser, so state 0 lasts longer
+            compare_lines(expected_lines(0, 0, 1, 2'b00, 0, 0, 0, 2'b00), "release");
+            state_checks++;
         end else if (reset_seen) begin
-            compare_lines(clear_lines, "reset or release");
+            compare_lines(reset_lines, "reset");
             state_checks++;
         end
+        if (reset_seen)
+            count_rises;
     end
 
     // outputs move only at a clock edge or at reset
@@ -319,6 +340,65 @@ module sequencer_tb;
     always @(lines)
         if (reset_seen && $realtime != edge_time && $realtime != rst_fall)
             fail($sformatf("lines changed away from a clock edge (%b)", lines));
+
+    // a boost capacitor charges only while its line is low
+    int low_checks = 0;
+    logic [37:0] risen = '0;
+    int rises_at_code[38][4];
+    int rises_in_clear[38], rises_in_hold[38], rises_after_change[38];
+
+    for (genvar i = 0; i < 38; i++) begin : boost_watch
+        if (BOOSTED[i]) begin : watched
+            real low_since = 1.0e12;
+            always @(lines[i])
+                if (lines[i] === 1'b0)
+                    low_since = $realtime;
+                else if (lines[i] === 1'b1 && reset_seen) begin
+                    low_checks++;
+                    risen[i] = 1'b1;
+                    if (low_since > $realtime)
+                        fail($sformatf("%s rose from an unknown level", line_name(i)));
+                    else if ($realtime - low_since < BOOST_LOW - TOLERANCE)
+                        fail($sformatf("%s rose after %0.3f ns low", line_name(i), $realtime - low_since));
+                end else
+                    low_since = 1.0e12;
+        end
+    end
+
+    task automatic count_rises;
+        for (int i = 0; i < 38; i++)
+            if (risen[i]) begin
+                if (t < 32)
+                    rises_in_clear[i]++;
+                else begin
+                    rises_at_code[i][code_applied]++;
+                    if (hold_applied)
+                        rises_in_hold[i]++;
+                    if (t - code_change_t < 32)
+                        rises_after_change[i]++;
+                end
+            end
+        risen = '0;
+    endtask
+
+    // every line rises in each case it can rise in
+    function automatic int boost_gaps;
+        int gaps;
+        bit alpha_line;
+        gaps = 0;
+        for (int i = 0; i < 38; i++)
+            if (BOOSTED[i]) begin
+                alpha_line = i == 7 || i == 8;
+                for (int code = 0; code < 4; code++)
+                    if (rises_at_code[i][code] == 0 && !(alpha_line && code % 2 == 0))
+                        gaps++;
+                if (rises_in_clear[i] == 0 && !alpha_line)
+                    gaps++;
+                if (rises_in_hold[i] == 0 || rises_after_change[i] == 0)
+                    gaps++;
+            end
+        return gaps;
+    endfunction
 
     // edge spacing
     task automatic expect_interval(input string name, input real measured, input real expected);
@@ -466,7 +546,7 @@ module sequencer_tb;
         // from an unknown state, reset in mid period
         #(4 * PERIOD + 0.7);
         RST_N = 1'b0;
-        #(6 * PERIOD);
+        #(RESET_WIDTH);
         RST_N = 1'b1;
         cycles(10);
 
@@ -511,14 +591,15 @@ module sequencer_tb;
         // reset while running
         #(53.3);
         RST_N = 1'b0;
-        #7.1 RST_N = 1'b1;
+        #(RESET_WIDTH + 7.1) RST_N = 1'b1;
         cycles(4);
 
-        if (state_checks < 5000 || interval_checks < 1000 || dout_checks < 50 || either_choices < 10)
-            fail($sformatf("bench ran short: %0d states, %0d intervals, %0d DOUT pairs, %0d code or hold choices",
-                           state_checks, interval_checks, dout_checks, either_choices));
-        $display("checked %0d states, %0d intervals, %0d DOUT pairs, %0d code or hold choices",
-                 state_checks, interval_checks, dout_checks, either_choices);
+        if (state_checks < 5000 || interval_checks < 1000 || dout_checks < 50 || either_choices < 10
+            || low_checks < 1000 || boost_gaps() > 0)
+            fail($sformatf("bench ran short: %0d states, %0d intervals, %0d DOUT pairs, %0d code or hold choices, %0d rises, %0d rise cases missed",
+                           state_checks, interval_checks, dout_checks, either_choices, low_checks, boost_gaps()));
+        $display("checked %0d states, %0d intervals, %0d DOUT pairs, %0d code or hold choices, %0d rises",
+                 state_checks, interval_checks, dout_checks, either_choices, low_checks);
         $display("failures = %0d", failures);
         $finish;
     end
