@@ -104,6 +104,7 @@ pl0 to pl3                   0-7 or 8-15, by q       integrating-capacitor outpu
 pe                           0-5, 8-13               bottom-plate sampling, one state early
 cp1, cp2                     0-6, 8-14               CMFB refresh
 a1, a2                       p1 or p2, alpha not 0   Cf and Calpha sampling
+fv1, fv2                     p2 or p1                Cf input plates to VCM
 lata, latb                   5-8, 13-0               comparator A in p1, B in p2
 clr                          reset and 100 ns after  summing nodes to VCMX, outputs to VCM
 ===========================  ======================  =============================================
@@ -115,8 +116,14 @@ the output common mode up to 0.4 V off for the first few periods after the clear
 
 The decision registers load at the start of states 7 and 15, 6.25 ns after the latch edge. Every
 line is a flip-flop output, so no phase can glitch. The integrating capacitors' output plates are
-released one state after their summing plates, so the charge of the output-side transmission gates
-cannot change the stored state.
+released one state after their summing plates, so the charge of the output-side switches cannot
+change the stored state.
+
+The lines of the bootstrapped switches (pl0 to pl3, a1, a2, fv1, fv2) are low in reset and are
+never held high through the clear or at code 0, because a boost capacitor charges only while its
+line is low. Each of them is low for at least six states before every rise, which the sequencer
+bench checks at every code. In the clear each output plate still meets the outputs, which the
+clear holds at VCM, for 25 ns of every 100 ns.
 
 Resonator
 ---------
@@ -125,17 +132,35 @@ Resonator
 element            R1 (70 fF)         R2 (17.5 fF)       function
 =================  =================  =================  =======================================
 Ca, Cb             40 units           40 units           integrating, moved between halves
-Cf1, Cf2           72 units + 0.3 %   72 units + 0.3 %   2 alpha Ci, sampled output
+Cf1, Cf2           72 units + 0.45 %  72 units + 0.45 %  2 alpha Ci, sampled output
 Calpha1, Calpha2   9 units            9 units            alpha b1 Ci (R1), alpha c1 Ci (R2)
 Cs1 to Cs4         10 units           10 units           b1 Ci (R1), c1 Ci (R2)
 DAC (R2 only)      none               9 and 10 units     alpha a2 Ci and a2 Ci, on 8.75 fF units
 OTA                m = 4              m = 1              0.7 mA per unit
 =================  =================  =================  =======================================
 
-Each group is one cap_cmim of its units' capacitance and area. Cf carries 0.3 % over its 72 units,
-which cancels the shift of alpha from the OTA's finite gain and settling at typical. The sign of
-alpha is taken on the summing-node side of the Calpha and Cf paths, so the DAC selection keeps its
-sign. At code 0 the alpha paths are opened and their plates tied to VCM and VCMX.
+Each group is one cap_cmim of its units' capacitance and area. Cf carries 0.45 % over its 72
+units, which cancels the shift of alpha from the OTA's finite gain and settling at typical with
+the bootstrapped output switches. The sign of alpha is taken on the summing-node side of the
+Calpha and Cf paths, so the DAC selection keeps its sign. At code 0 the alpha paths are opened,
+their summing plates are tied to VCMX, and the Cf input plates meet VCM in alternate phases.
+
+Every plate at the output or VCM level (the Ca and Cb output plates, the Cf output plates and the
+Cf VCM plates) is switched by swbs, an NMOS switch whose gate is bootstrapped about 0.8 VDD above
+the OTA or VCM side. The clear's output gates and the input plates of Cs and Calpha stay
+transmission gates, and the summing-node and bottom-plate switches are NMOS.
+
+=========  =====================================================================================
+switch     content
+=========  =====================================================================================
+swbs       NMOS 16 um / 0.13 um, 198 fF cap_cmim boost capacitor, ten helper devices; A is the
+           side the bottom plate follows (OTA output or VCM), B the plate
+swtg_l     transmission gate, NMOS 20 um / 0.4 um and PMOS 36 um / 0.3 um, which swbs replaced;
+           the switch bench reads it beside swbs
+swtg_s     transmission gate for the input plates and the clear
+swn_l      NMOS 10 um / 0.2 um at the summing nodes and bottom plates
+swn_s      NMOS at the summing nodes of the input paths
+=========  =====================================================================================
 
 Behavioural model
 -----------------

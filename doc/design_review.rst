@@ -200,3 +200,81 @@ The landed circuit was reviewed from its own runs. Each item names the run that 
      - serious
      - The output common mode was at the rail after the clear; fixed with V1 and the held reset.
      - ring_start_ap9, _a0 and _am9 at every corner and over the mismatch run.
+
+Review of revision 1
+--------------------
+
+The revision put a bootstrapped NMOS switch (swbs) on every plate at the output or VCM level and
+made power the worst of the three codes. It was reviewed before it was built by a reader who had
+no part in it, from the requirements, the plan with its revision, the failure notes, the
+netlists and the sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - The reset value of the line register held PL0 to PL3, FV1 and FV2 high, the PL terms stayed
+       high through the clear, and FV1 and FV2 were high for ever at code 0. A boost capacitor
+       charges only while its line is low, so the output and VCM plates would float in the clear
+       and no integrating capacitor would close the loop in the first state.
+     - serious
+     - PL0 to PL3, FV1 and FV2 low in reset, no clear term on the PL lines, FV1 = p2 and FV2 = p1
+       at every code.
+     - Sequencer bench: every line of a bootstrapped switch (PL0 to PL3, A1, A2, FV1, FV2) low for
+       at least six states before each rise, at every code, through reset, the clear, code changes
+       and HOLD; reset test; ring_start rows.
+   * - RV2
+     - Power was measured at code 0, where the alpha and DAC lines are static.
+     - serious
+     - The ip bench steps the code pins through the three codes in one run and prints the worst
+       with its code and its analog and digital parts.
+     - ip.power_mw (row power); the routed sequencer's share stays in pending as
+       power_flow_netlist.
+   * - RV3
+     - The settling row cannot close on the switches alone: 0.31 % at ss, 1.08 V, -40 C with every
+       switch ideal, and ss, 1.08 V, 125 C was never split.
+     - serious
+     - The split is made at both ss temperatures with the new switches (failure notes, OTA
+       settling at the slow corners); the gm that 0.1 % needs is the next revision's work.
+     - ota_settle at every corner; pending row ota_settling.
+   * - RV4
+     - The phase-margin gain was read with both switches in series with Ci removed, and an ac
+       analysis cannot bias a boost capacitor.
+     - serious
+     - ota_ac places swbs at the outputs with each boost capacitor's dc charge held by a servo
+       (checked against the switch bench's transient within 0.9 mV), prints the servo and output
+       common-mode errors and withholds its figures on a fallback. The output capacitors stay,
+       because swbs lowers the margin at tt and ff.
+     - ota_ac at the twelve corner and temperature points; pending rows ota_phase_margin and
+       ota_gain.
+   * - RV5
+     - About 200 new MOS raise each resonator run by about a quarter, and the model's settling runs
+       at trtol 7 would move R1's samples by three times a 0.26 % settling fraction.
+     - serious
+     - The settling runs keep trtol 1; one ring-down was timed before and after the change.
+     - cpu_s_per_ns of every bench; the CI minutes in the README.
+   * - RV6
+     - A boost ratio of 3 gives 0.75 VDD on the gate, and with 0.3 to 0.4 V of overdrive the
+       switch is worst hot.
+     - minor
+     - Boost capacitor about 5 times the gate node (0.78 to 0.86 VDD over the swing), switch sized
+       at both ss corners.
+     - Rows switch_ron (at most 150 ohm over 0.35 to 0.85 V) and switch_boost, at every corner.
+   * - RV7
+     - The output registers change on entering 12 of 16 states, so clock gating needs at least six
+       enable groups within the fanout of sg13g2_lgcp_1.
+     - minor
+     - Left to the next revision with the routed sequencer.
+     - Pending row power_flow_netlist.
+   * - RV8
+     - With the body at VSS the gate-to-bulk voltage reaches about 1.9 V at ff, 1.32 V.
+     - minor
+     - The limit is Vgs, Vgd and Vds of the switch and every helper device, at most VDD.
+     - Row switch_stress, settled, at every corner against 1.32 V; the switch bench also prints
+       the peak at the edges.

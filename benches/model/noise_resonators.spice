@@ -37,7 +37,9 @@ xdcx vcmx 0 cap_cmim w=57u l=57u m=2
 xbias ibias vbp vbpc vbn vbns vbnc vbref vdd 0 bias
 
 * state 0 with both decisions high; the lines that differ between alpha +0.9 and code 0 follow
-* valpha, which the control section sets to 0 for code 0
+* valpha, which the control section sets to 0 for code 0. A bootstrapped switch that is on holds
+* its gate near VDD at dc, about a threshold under its boosted level; the integrated kT/C noise
+* does not depend on the switch resistance
 valpha alpha_on 0 {vdd}
 vph0 ph0 0 {vdd}
 vph1 ph1 0 0
@@ -48,7 +50,7 @@ vcp1 cp1 0 {vdd}
 vcp2 cp2 0 0
 ea1 a1 0 alpha_on 0 1
 va2 a2 0 0
-efv1 fv1 0 vdd alpha_on 1
+vfv1 fv1 0 0
 vfv2 fv2 0 {vdd}
 ezc zc 0 vdd alpha_on 1
 vip1 ip1 0 0
