@@ -9,7 +9,7 @@ ota_ac: first-resonator ota and cmfb, differential and common-mode loop gain at 
 .param boost_ratio = {cap_carea > 1.6e-15 ? 0.8195 : (cap_carea < 1.4e-15 ? 0.7750 : 0.7998)}
 .param boost = {boost_ratio * vdd}
 
-* output switch with its line held high
+* cf's output switch with its line held high
 * the boost capacitor is open at dc, so a source through 1 GH holds the gate at bb + boost at dc only
 * checked once against the switch bench's transient at every corner and temperature, with one more
 * switch closed at 0.6 V in a copy of this deck: the gate to A agreed within 0.9 mV and a unit's
@@ -22,8 +22,8 @@ lservo servo xswitch.g 1e9
 
 * transfer-phase network of one resonator half pair, code 0.9: cf, calpha and cs at the summing node
 .subckt network_alpha outp outn sump sumn vcm vcmx en vdd vss
-xoutp outp fbp en vdd vss output_switch
-xoutn outn fbn en vdd vss output_switch
+xtgp outp fbp en vss vdd vss swtg_l m=4
+xtgn outn fbn en vss vdd vss swtg_l m=4
 xcip fbp plp cap_cmim w={unit_side} l={unit_side} m=40
 xcin fbn pln cap_cmim w={unit_side} l={unit_side} m=40
 xswp sumn plp en vdd vss swn_l m=4
@@ -34,16 +34,18 @@ xcap sump vcm cap_cmim w={unit_side} l={unit_side} m=9
 xcan sumn vcm cap_cmim w={unit_side} l={unit_side} m=9
 xcsp sump vcm cap_cmim w={unit_side} l={unit_side} m=10
 xcsn sumn vcm cap_cmim w={unit_side} l={unit_side} m=10
-xsfp outp vcmx cap_cmim w={unit_side} l={unit_side} m=72
-xsfn outn vcmx cap_cmim w={unit_side} l={unit_side} m=72
+xcfop outp sfp en vdd vss output_switch
+xcfon outn sfn en vdd vss output_switch
+xsfp sfp vcmx cap_cmim w={unit_side} l={unit_side} m=72
+xsfn sfn vcmx cap_cmim w={unit_side} l={unit_side} m=72
 xr2p outp vcmx cap_cmim w=17.3u l=17.3u m=1
 xr2n outn vcmx cap_cmim w=17.3u l=17.3u m=1
 .ends
 
 * code 0: both alpha paths open, cs alone at the summing node
 .subckt network_zero outp outn sump sumn vcm vcmx en vdd vss
-xoutp outp fbp en vdd vss output_switch
-xoutn outn fbn en vdd vss output_switch
+xtgp outp fbp en vss vdd vss swtg_l m=4
+xtgn outn fbn en vss vdd vss swtg_l m=4
 xcip fbp plp cap_cmim w={unit_side} l={unit_side} m=40
 xcin fbn pln cap_cmim w={unit_side} l={unit_side} m=40
 xswp sumn plp en vdd vss swn_l m=4
@@ -135,25 +137,21 @@ ac dec 40 10 10e9
 * a transient-start fallback leaves them far off (0.9 V and 0.6 V in a forced one), so the margins are
 * then withheld and their rows fail
 setplot op1
-let held = vector(18)
-let held[0] = v(xnetd_a.xoutp.xswitch.g) - v(xnetd_a.xoutp.xswitch.bb) - v(boost_target)
-let held[1] = v(xnetd_a.xoutn.xswitch.g) - v(xnetd_a.xoutn.xswitch.bb) - v(boost_target)
-let held[2] = v(xnetc_a.xoutp.xswitch.g) - v(xnetc_a.xoutp.xswitch.bb) - v(boost_target)
-let held[3] = v(xnetc_a.xoutn.xswitch.g) - v(xnetc_a.xoutn.xswitch.bb) - v(boost_target)
-let held[4] = v(xnetd_z.xoutp.xswitch.g) - v(xnetd_z.xoutp.xswitch.bb) - v(boost_target)
-let held[5] = v(xnetd_z.xoutn.xswitch.g) - v(xnetd_z.xoutn.xswitch.bb) - v(boost_target)
-let held[6] = v(xnetc_z.xoutp.xswitch.g) - v(xnetc_z.xoutp.xswitch.bb) - v(boost_target)
-let held[7] = v(xnetc_z.xoutn.xswitch.g) - v(xnetc_z.xoutn.xswitch.bb) - v(boost_target)
-let held[8] = v(xalpha.vctld) - v(vbref) - (v(outd_p_a) + v(outd_n_a)) / 2 + v(vcm)
-let held[9] = v(ctly_a) - v(vbref) - (v(outc_p_a) + v(outc_n_a)) / 2 + v(vcm)
-let held[10] = v(xzero.vctld) - v(vbref) - (v(outd_p_z) + v(outd_n_z)) / 2 + v(vcm)
-let held[11] = v(ctly_z) - v(vbref) - (v(outc_p_z) + v(outc_n_z)) / 2 + v(vcm)
-let held[12] = v(ctlx_a) - v(ctly_a)
-let held[13] = v(ctlx_z) - v(ctly_z)
-let held[14] = v(sumc_p_a) - v(vcmx)
-let held[15] = v(sumc_n_a) - v(vcmx)
-let held[16] = v(sumc_p_z) - v(vcmx)
-let held[17] = v(sumc_n_z) - v(vcmx)
+let held = vector(14)
+let held[0] = v(xnetd_a.xcfop.xswitch.g) - v(xnetd_a.xcfop.xswitch.bb) - v(boost_target)
+let held[1] = v(xnetd_a.xcfon.xswitch.g) - v(xnetd_a.xcfon.xswitch.bb) - v(boost_target)
+let held[2] = v(xnetc_a.xcfop.xswitch.g) - v(xnetc_a.xcfop.xswitch.bb) - v(boost_target)
+let held[3] = v(xnetc_a.xcfon.xswitch.g) - v(xnetc_a.xcfon.xswitch.bb) - v(boost_target)
+let held[4] = v(xalpha.vctld) - v(vbref) - (v(outd_p_a) + v(outd_n_a)) / 2 + v(vcm)
+let held[5] = v(ctly_a) - v(vbref) - (v(outc_p_a) + v(outc_n_a)) / 2 + v(vcm)
+let held[6] = v(xzero.vctld) - v(vbref) - (v(outd_p_z) + v(outd_n_z)) / 2 + v(vcm)
+let held[7] = v(ctly_z) - v(vbref) - (v(outc_p_z) + v(outc_n_z)) / 2 + v(vcm)
+let held[8] = v(ctlx_a) - v(ctly_a)
+let held[9] = v(ctlx_z) - v(ctly_z)
+let held[10] = v(sumc_p_a) - v(vcmx)
+let held[11] = v(sumc_n_a) - v(vcmx)
+let held[12] = v(sumc_p_z) - v(vcmx)
+let held[13] = v(sumc_n_z) - v(vcmx)
 let common = vector(4)
 let common[0] = (v(outd_p_a) + v(outd_n_a)) / 2 - v(vcm)
 let common[1] = (v(outc_p_a) + v(outc_n_a)) / 2 - v(vcm)

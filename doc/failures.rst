@@ -78,6 +78,37 @@ Centre at +-0.9 lost at ss, 1.08 V
    above the supply (a bootstrapped gate on the outputs' and VCM's plates) is the fix the figures
    point to; the plan has none, and the row stays unmet with the landed figures.
 
+Radius lost with bootstrapped integrating plates
+   With swbs on all sixteen plates at the output or VCM level, ringdown_ap9 at ff_1v32_125c read a
+   radius of 0.9755 (limit 0.985) and the centre 2.14 % low, where the transmission gates had read
+   0.991 and 0.95 % high. Each run below is ringdown_ap9 at ff_1v32_125c with Cf trim 0.45 %, on a
+   copy of the run's deck with one change:
+
+   ===================================================== ========== ==========
+   run                                                   centre     radius
+   ===================================================== ========== ==========
+   swbs on all 16 plates                                 -2.14 %    0.9755
+   every swbs an ideal switch (diagnostic)               1.45 %     0.990
+   swbs on the Ca and Cb plates only                     -2.86 %    0.984
+   swbs on the Cf plates only (kept)                     2.75 %     0.990
+   boost capacitor halved                                -1.93 %    0.979
+   gate pull-down 4 um, boost capacitor 13 um            -1.42 %    0.979
+   the same without M11                                  -0.97 %    0.979
+   bootstrap taken from the plate side                   -9.26 %    0.961
+   switch 25 um / 0.2 um                                 -6.82 %    0.958
+   half clock rate                                       -1.94 %    0.977
+   ===================================================== ========== ==========
+
+   The half-rate run rules out incomplete settling, and no change to the cell restored the radius.
+   Each swbs that turns on at a state edge draws its boost capacitor's charge (about 0.5 pC in R1)
+   from the OTA output at the edge at which the previous integrating capacitor's output switch
+   opens, and a wider switch or a bootstrap taken from the plate made the loss worse, which points
+   at the plate following a disturbed output before its switch opens; the mechanism is not
+   confirmed. The Ca and Cb output plates went back to transmission gates, which also read better
+   at ss_1v08_m40c (0.35 % against 3.15 %). The Cf plates keep swbs; there the centre at
+   ff_1v32_125c reads 2.75 % high (alpha low), and neither a faster gate pull-down (3.2 %) nor a
+   half clock rate (3.1 %) moved it.
+
 Tone at -0.9 read 1 dB high
    tone_am9 at typical reads the -6 dBFS tone at -5.06 dBFS (0.96 dB, limit 0.5 dB), and R1 swings
    to 0.47 V peak where it swings 0.34 V at alpha 0. The behavioural loop of tis, over the same 74

@@ -207,26 +207,28 @@ xs3n_s s3nt SP ph1 VDD VSS swn_s m={ksw}
 * capacitor whose summing plate is already isolated and cannot change the stored state
 xca1 ca1t ca1o cgroup cu={cu} n=40
 xca1_sp ca1t SP ph0 VDD VSS swn_l m={ksw}
-xca1_op OP ca1o pl0 pl0_b VDD VSS swbs m={ksw}
+xca1_op ca1o OP pl0 pl0_b VDD VSS swtg_l m={ksw}
 xca1_sn ca1t SN ph2 VDD VSS swn_l m={ksw}
-xca1_on ON ca1o pl2 pl2_b VDD VSS swbs m={ksw}
+xca1_on ca1o ON pl2 pl2_b VDD VSS swtg_l m={ksw}
 xca2 ca2t ca2o cgroup cu={cu} n=40
 xca2_sn ca2t SN ph0 VDD VSS swn_l m={ksw}
-xca2_on ON ca2o pl0 pl0_b VDD VSS swbs m={ksw}
+xca2_on ca2o ON pl0 pl0_b VDD VSS swtg_l m={ksw}
 xca2_sp ca2t SP ph2 VDD VSS swn_l m={ksw}
-xca2_op OP ca2o pl2 pl2_b VDD VSS swbs m={ksw}
+xca2_op ca2o OP pl2 pl2_b VDD VSS swtg_l m={ksw}
 xcb1 cb1t cb1o cgroup cu={cu} n=40
 xcb1_sp cb1t SP ph1 VDD VSS swn_l m={ksw}
-xcb1_op OP cb1o pl1 pl1_b VDD VSS swbs m={ksw}
+xcb1_op cb1o OP pl1 pl1_b VDD VSS swtg_l m={ksw}
 xcb1_sn cb1t SN ph3 VDD VSS swn_l m={ksw}
-xcb1_on ON cb1o pl3 pl3_b VDD VSS swbs m={ksw}
+xcb1_on cb1o ON pl3 pl3_b VDD VSS swtg_l m={ksw}
 xcb2 cb2t cb2o cgroup cu={cu} n=40
 xcb2_sn cb2t SN ph1 VDD VSS swn_l m={ksw}
-xcb2_on ON cb2o pl1 pl1_b VDD VSS swbs m={ksw}
+xcb2_on cb2o ON pl1 pl1_b VDD VSS swtg_l m={ksw}
 xcb2_sp cb2t SP ph3 VDD VSS swn_l m={ksw}
-xcb2_op OP cb2o pl3 pl3_b VDD VSS swbs m={ksw}
+xcb2_op cb2o OP pl3 pl3_b VDD VSS swtg_l m={ksw}
 
 * cf: samples the output against bo in one phase, injects 2 alpha v[n-1] in the next
+* its output and vcm plates take swbs, A on the output or vcm side; on the ca and cb output plates
+* swbs lost stored charge at ff (failure notes, Radius lost with bootstrapped integrating plates)
 * trim adds 0.45 % to each cf group, which cancels the shift of alpha from finite gain and settling at typical
 xbop bop VCMX pe VDD VSS swn_l m={ksw}
 xbon bon VCMX pe VDD VSS swn_l m={ksw}
