@@ -119,11 +119,12 @@ line is a flip-flop output, so no phase can glitch. The integrating capacitors' 
 released one state after their summing plates, so the charge of the output-side switches cannot
 change the stored state.
 
-The lines of the bootstrapped switches (pl0 to pl3, a1, a2, fv1, fv2) are low in reset and are
-never held high through the clear or at code 0, because a boost capacitor charges only while its
-line is low. Each of them is low for at least six states before every rise, which the sequencer
-bench checks at every code. In the clear each output plate still meets the outputs, which the
-clear holds at VCM, for 25 ns of every 100 ns.
+The lines of the bootstrapped switches (a1, a2, fv1, fv2) are never held high through reset, the
+clear or code 0, because a boost capacitor charges only while its line is low, and each is low for
+at least six states before every rise. The pl lines follow the same rule, so the integrating
+plates can take swbs without a change to the sequencer; the sequencer bench checks all eight
+lines at every code. In the clear each output plate still meets the outputs, which the clear holds
+at VCM, for 25 ns of every 100 ns.
 
 Resonator
 ---------
@@ -141,22 +142,24 @@ OTA                m = 4              m = 1              0.7 mA per unit
 
 Each group is one cap_cmim of its units' capacitance and area. Cf carries 0.45 % over its 72
 units, which cancels the shift of alpha from the OTA's finite gain and settling at typical with
-the bootstrapped output switches. The sign of alpha is taken on the summing-node side of the
+the bootstrapped Cf switches. The sign of alpha is taken on the summing-node side of the
 Calpha and Cf paths, so the DAC selection keeps its sign. At code 0 the alpha paths are opened,
 their summing plates are tied to VCMX, and the Cf input plates meet VCM in alternate phases.
 
-Every plate at the output or VCM level (the Ca and Cb output plates, the Cf output plates and the
-Cf VCM plates) is switched by swbs, an NMOS switch whose gate is bootstrapped about 0.8 VDD above
-the OTA or VCM side. The clear's output gates and the input plates of Cs and Calpha stay
-transmission gates, and the summing-node and bottom-plate switches are NMOS.
+The Cf output plates and the Cf VCM plates are switched by swbs, an NMOS switch whose gate is
+bootstrapped about 0.8 VDD above the OTA or VCM side, so Cf samples and injects through a flat,
+low on-resistance at ss, 1.08 V. The Ca and Cb output plates, the clear's output gates and the
+input plates of Cs and Calpha are transmission gates, and the summing-node and bottom-plate
+switches are NMOS. With swbs on the Ca and Cb output plates the stored charge was lost at
+ff_1v32_125c (failure notes, Radius lost with bootstrapped integrating plates).
 
 =========  =====================================================================================
 switch     content
 =========  =====================================================================================
 swbs       NMOS 16 um / 0.13 um, 198 fF cap_cmim boost capacitor, ten helper devices; A is the
-           side the bottom plate follows (OTA output or VCM), B the plate
-swtg_l     transmission gate, NMOS 20 um / 0.4 um and PMOS 36 um / 0.3 um, which swbs replaced;
-           the switch bench reads it beside swbs
+           side the boost capacitor's bottom plate follows (OTA output or VCM), B the Cf plate
+swtg_l     transmission gate, NMOS 20 um / 0.4 um and PMOS 36 um / 0.3 um, on the Ca and Cb
+           output plates; the switch bench reads it beside swbs
 swtg_s     transmission gate for the input plates and the clear
 swn_l      NMOS 10 um / 0.2 um at the summing nodes and bottom plates
 swn_s      NMOS at the summing nodes of the input paths

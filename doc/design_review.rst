@@ -247,10 +247,12 @@ netlists and the sequencer.
      - The phase-margin gain was read with both switches in series with Ci removed, and an ac
        analysis cannot bias a boost capacitor.
      - serious
-     - ota_ac places swbs at the outputs with each boost capacitor's dc charge held by a servo
-       (checked against the switch bench's transient within 0.9 mV), prints the servo and output
-       common-mode errors and withholds its figures on a fallback. The output capacitors stay,
-       because swbs lowers the margin at tt and ff.
+     - ota_ac places swbs on the Cf sampling load at the outputs, with each boost capacitor's dc
+       charge held by a servo (checked against the switch bench's transient within 0.9 mV), prints
+       the servo and output common-mode errors and withholds its figures on a fallback. The
+       switches in series with Ci are transmission gates again (see the structural change below).
+       With swbs in series with Ci the margin fell 1 to 3 degrees at tt and ff, so the output
+       capacitors stay.
      - ota_ac at the twelve corner and temperature points; pending rows ota_phase_margin and
        ota_gain.
    * - RV5
