@@ -155,11 +155,12 @@ Code 0 margin set by the switches
    extracted cell reads 49.7 degrees at ss, 1.08 V, -40 C, as the drawn landed cell does, and 53 to
    59 degrees elsewhere (``signoff sim`` of ota_ac).
 
-OTA settling at ss, 1.08 V, -40 C
-   The landed circuit read 2.04 % at 20 ns (``signoff sim`` of ota_settle). The parts were split
-   with one operating point of the OTA in the resonator's bias and copies of the ota_settle deck in
-   which one part at a time was made ideal. At the operating point the input pair gives 3.83 mS per
-   unit (15.3 mS in R1) at a gm/Id of 27, and each output branch carries 53 uA per unit.
+OTA settling at ss, 1.08 V, -40 C and 125 C
+   The landed circuit, with transmission gates (swtg_l) on the output and VCM plates, read 2.04 % at
+   20 ns at -40 C (``signoff sim`` of ota_settle). The parts were split with one operating point of
+   the OTA in the resonator's bias and copies of the ota_settle deck in which one part at a time was
+   made ideal. At the operating point the input pair gives 3.83 mS per unit (15.3 mS in R1) at a
+   gm/Id of 27, and each output branch carries 53 uA per unit.
 
    ============================================= ===============
    part removed                                  error at 20 ns
@@ -188,9 +189,95 @@ OTA settling at ss, 1.08 V, -40 C
    ====================================================== ===================== =================
 
    The tail current cannot grow much: the 0.24 mW left at typical would raise gm by about 8 %.
-   With the drawn OTA and CMFB in the current resonator, the final cell reads 0.68 % at
+   With the drawn OTA and CMFB in the transmission-gate resonator, the final cell reads 0.68 % at
    ss_1v08_m40c, 0.83 % at ss_1v08_125c, 0.21 % at tt_1v20_27c and 0.083 % at ff_1v32_125c
-   (``signoff sim`` of ota_settle). The row stays unmet.
+   (``signoff sim`` of ota_settle).
+
+   With the bootstrapped switches (swbs) on the Ca, Cb and Cf output plates and on the Cf VCM
+   plates, ``signoff sim`` of ota_settle reads:
+
+   ============== =============== ========
+   corner         error at 20 ns  CPU s
+   ============== =============== ========
+   tt_1v20_27c    0.088 %         124
+   ss_1v08_m40c   0.347 %         152
+   ss_1v08_125c   0.325 %         126
+   ff_1v32_125c   0.098 %         131
+   ============== =============== ========
+
+   Both ss corners were split again, 125 C for the first time, on copies of the run.sp that
+   ``signoff sim`` writes, run by hand with the kit's .spiceinit beside them. VBREF ideal is a
+   source at the drawn VBREF's level between refreshes (0.391 V at -40 C, 0.309 V at 125 C). An
+   ideal switch is a conductance of 1 S that follows its line through a tanh 50 mV wide around
+   VDD/2, with 1 fF from each side to ground, and replaces every instance of its cell in R1 and in
+   the R2 branch that loads it. The sw element of ngspice and steeper curves stopped with
+   "Timestep too small", a wider curve leaks through the open switches, and the runs also stopped
+   without the 1 fF. Rows two to seven keep VBREF ideal. Rows three to six each remove one further
+   part, and the last row removes every switch and the output capacitors together. The last column
+   is the last cp2 phase (662.6 ns), which has a step in every copy.
+
+   ============================================= ========== ================== =================
+   part removed, -40 C                           error      last phase         run
+   ============================================= ========== ================== =================
+   none                                          0.347 %    0.306 % of 71 mV   ``signoff sim``
+   CMFB reference and kick: VBREF ideal          0.347 %    0.304 % of 71 mV   copy of the deck
+   summing-node switches (swn_l, swn_s) ideal    0.393 %    0.393 % of 68 mV   copy of the deck
+   output bootstrapped switches (swbs) ideal     0.270 %    0.138 % of 73 mV   copy of the deck
+   every switch ideal                            0.463 %    0.189 % of 103 mV  copy of the deck
+   the OTA's 0.25 pF output capacitors           0.229 %    0.164 % of 71 mV   copy of the deck
+   every switch and the output capacitors        0.156 %    0.156 % of 105 mV  copy of the deck
+   ============================================= ========== ================== =================
+
+   ============================================= ========== ================== =================
+   part removed, 125 C                           error      last phase         run
+   ============================================= ========== ================== =================
+   none                                          0.325 %    0.279 % of 72 mV   ``signoff sim``
+   CMFB reference and kick: VBREF ideal          0.326 %    0.279 % of 72 mV   copy of the deck
+   summing-node switches (swn_l, swn_s) ideal    0.306 %    0.241 % of 57 mV   copy of the deck
+   output bootstrapped switches (swbs) ideal     0.297 %    0.180 % of 73 mV   copy of the deck
+   every switch ideal                            0.199 %    0.098 % of 102 mV  copy of the deck
+   the OTA's 0.25 pF output capacitors           0.225 %    0.148 % of 72 mV   copy of the deck
+   every switch and the output capacitors        0.039 %    0.039 % of 103 mV  copy of the deck
+   ============================================= ========== ================== =================
+
+   VBREF no longer takes part, since the replica described under Output common mode 0.2 V high at
+   ss, 1.08 V, 125 C holds it. The output switches take 0.08 % at -40 C and 0.03 % at 125 C, and
+   the output capacitors 0.12 % and 0.10 %. The summing-node switches cannot be read from the
+   figure alone. Their charge sets where the loop sits after the clear, so with them ideal the
+   steps fall on other phases and have other sizes. With every switch ideal at -40 C the 0.463 %
+   comes from a phase with a 51 mV step, where the last phase reads 0.19 % of 103 mV. The parts
+   therefore do not add up.
+
+   At 125 C the copy with every switch ideal and no output capacitors settles as one pole of
+   2.5 ns and reads 0.039 %, so the switches, the output capacitors and the OTA's gm over its load
+   account for the whole error there. At -40 C the same copy reads 0.156 %. Probes of the summing
+   nodes in both copies show the OTA's input still creeping by 35 to 45 uV between 20 and 40 ns
+   into the phase at -40 C, where at 125 C it moves by about 10 uV. The OTA therefore has a slow
+   component of roughly 10 ns at -40 C that neither the switches nor the output capacitors cause,
+   and it makes up nearly all of the 0.156 %. Its source is not traced yet.
+
+   The OTA's operating point in the running loop, averaged over the 100 ns before the input step in
+   the copy with nothing ideal, per unit (R1 has four):
+
+   ===================================== ========== ==========
+   quantity                              -40 C      125 C
+   ===================================== ========== ==========
+   input pair gm, each side              3.83 mS    3.71 mS
+   input pair gm/Id                      27.3       15.5
+   input pair current, each side         140 uA     240 uA
+   tail current                          282 uA     480 uA
+   output branch current, each side      50 uA      90 uA
+   ===================================== ========== ==========
+
+   Read as one pole from the phase edge, the drawn figures give a loop time constant of 3.53 ns at
+   -40 C and 3.49 ns at 125 C, against 2.90 ns for 0.1 % at 20 ns. The plan's 3.5 ns is thus what
+   the loop already has. From the last phase as drawn and with every switch ideal, the switches
+   add about 0.27 ns at -40 C and 0.51 ns at 125 C. If they stay as drawn, the OTA's share must
+   fall from 3.26 to 2.63 ns at -40 C and from 2.98 to 2.39 ns at 125 C, which needs 24 % and 25 %
+   more gm per unit of load (22 % and 21 % if the whole loop scaled with gm). At -40 C the pair
+   already runs at a gm/Id of 27, so that gm costs about as much more current. The estimate holds
+   for the main pole only. At -40 C the slow component must be found as well, because in the copy
+   with every switch ideal it alone exceeds the limit. The row stays unmet.
 
 Gain short at 125 C
    At 125 C the sink cascode and the sinks sit within 30 mV of saturation, and at ff the input pair
