@@ -225,7 +225,10 @@ OTA settling at ss, 1.08 V, -40 C and 125 C
    (``signoff sim`` of ota_settle).
 
    With the bootstrapped switches (swbs) on the Ca, Cb and Cf output plates and on the Cf VCM
-   plates, ``signoff sim`` of ota_settle reads:
+   plates, ``signoff sim`` of ota_settle reads as below. This split was made before the Ca and Cb
+   output plates went back to transmission gates (Radius lost with bootstrapped integrating
+   plates), so the built circuit keeps the transmission-gate part of the earlier table on those
+   plates; its figures are in the README's results table.
 
    ============== =============== ========
    corner         error at 20 ns  CPU s
