@@ -78,6 +78,30 @@ Centre at +-0.9 lost at ss, 1.08 V
    above the supply (a bootstrapped gate on the outputs' and VCM's plates) is the fix the figures
    point to; the plan has none, and the row stays unmet with the landed figures.
 
+   The plan's revision added the bootstrapped switch swbs. Attempts with it, each ``signoff sim``
+   of ringdown_ap9 or ringdown_am9 (``--samples 0``) unless marked; centre error:
+
+   ======================================== ======= ========= ============ ============ ============
+   attempt                                  alpha   typical   ss_1v08_m40c ss_1v08_125c ff_1v32_125c
+   ======================================== ======= ========= ============ ============ ============
+   1. swbs on all 16 plates, trim 0.3 %     +0.9    0.69 %    4.49 %       5.21 %
+   1. swbs on all 16 plates, trim 0.3 %     -0.9              1.38 %       1.70 %
+   2. the same, Cf trim 0.45 %              +0.9    0.05 %    3.15 %                    2.14 %
+   2. the same, Cf trim 0.45 %              -0.9    0.49 %                 1.62 %       0.84 %
+   3. swbs on the Cf plates only (kept)     +0.9    0.18 %    0.35 % (a)   4.67 %       2.75 % (a)
+   3. swbs on the Cf plates only (kept)     -0.9    0.60 %    1.29 %       1.84 %       1.63 %
+   ======================================== ======= ========= ============ ============ ============
+
+   (a) the run's deck edited by hand. Blank cells were not run.
+
+   Attempt 2 left the radius at ff_1v32_125c at 0.9755 and 0.975, under its 0.985 row (Radius lost
+   with bootstrapped integrating plates). Attempt 3 keeps every radius at 0.988 or more. At
+   ss_1v08_m40c swbs on the Cf output plates alone read 4.32 % and on the Cf VCM plates alone
+   7.83 % (hand-edited decks), so both are needed there. At ss_1v08_125c neither placement moves
+   the centre much; there the OTA's settling (0.33 % with swbs on every plate) and gain (54.0 dB)
+   remain, which is the next revision's work. Both centre rows stay unmet with attempt 3's
+   figures.
+
 Radius lost with bootstrapped integrating plates
    With swbs on all sixteen plates at the output or VCM level, ringdown_ap9 at ff_1v32_125c read a
    radius of 0.9755 (limit 0.985) and the centre 2.14 % low, where the transmission gates had read

@@ -45,7 +45,7 @@ from . import spice
 
 BOLTZMANN = 1.380649e-23
 UNIT = 70e-15
-TRIM = 0.003
+TRIM = 0.0045
 SAMPLE_S = 25e-9
 LOW_HZ = 1 / (2 * math.pi ** 2 * SAMPLE_S)
 HIGH_HZ = 100e9

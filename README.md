@@ -135,8 +135,10 @@ The project needs `signoff`, the tested sign-off command of this machine, which 
 figure against the locked specification. Only a run whose last line reads SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failure stands in signoff/pending. It also needs ngspice 45 with
 the XSPICE code models and the Icarus shim for d_cosim, xschem, Icarus Verilog 13, Yosys with
-read_slang, Magic with the kit's device generators, OpenROAD-flow-scripts ($FLOW_HOME, default
-/opt/orfs/flow) with OpenROAD and OpenSTA, and Python 3.11 with NumPy and pytest. The plot scripts
+read_slang, Magic with the kit's device generators, Netgen and KLayout, which signoff runs for LVS and DRC,
+OpenROAD-flow-scripts ($FLOW_HOME, default
+/opt/orfs/flow) with OpenROAD and OpenSTA, GNU time, which the flow calls, patch, which applies the planted faults, and Python 3.11 with
+NumPy and pytest. The plot scripts
 also need matplotlib, which CI does not install. The IHP SG13G2 kit is taken from $PDK_ROOT.
 
 ## Layout of the project
