@@ -24,11 +24,11 @@ xr4 en enb vdd vss ronpoint level=0.725
 xr5 en enb vdd vss ronpoint level=0.85
 
 * stress: A steps between the ends of the swing every period, so each turn-on finds the plate
-* (a quarter of Ca, 0.7 pF) at the other end
+* (a quarter of R1's Cf, 1.26 pF) at the other end
 vstep step_source 0 pulse(0.35 0.85 45n 5n 5n 45n 100n)
 rstep step_source a 50
 xs a b en enb vdd vss swbs
-cplate b vss 0.7p
+cplate b vss 1.26p
 
 * largest of abs vgs, vgd and vds for each device of the cell
 bm1 stress_m1 0 v=max(max(abs(v(xs.g)-v(b)), abs(v(xs.g)-v(a))), abs(v(a)-v(b)))

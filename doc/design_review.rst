@@ -280,3 +280,53 @@ netlists and the sequencer.
      - The limit is Vgs, Vgd and Vds of the switch and every helper device, at most VDD.
      - Row switch_stress, settled, at every corner against 1.32 V; the switch bench also prints
        the peak at the edges.
+
+Review of the switch placement
+------------------------------
+
+With swbs on all sixteen plates the pole radius at ff_1v32_125c fell to 0.9755, so the Ca and Cb
+output plates went back to transmission gates and swbs stayed on the Cf output and VCM plates. The
+change was reviewed before it landed by a reader who had no part in it, working from the
+requirements, the plan, the netlists and the ring-down figures, with runs of its own on copies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SP1
+     - ringdown_ap9 at ff_1v32_125c reads 2.74 % with swbs on Cf against 0.29 % with swtg_l there;
+       the centre rows still fail at five of eight corner and code points, and the spread is
+       wider than the trim can cancel.
+     - serious
+     - Recorded as a radius fix only; both centre rows stay open, and the ss_1v08_125c centre is
+       left to the OTA's settling and gain.
+     - Pending rows centre_ap9 and centre_am9; failure notes (Centre at +-0.9 lost at ss, 1.08 V).
+   * - SP2
+     - The recorded suspect (the boost charge drawn at the edge) is contradicted: a probe shows the
+       turn-off kick of swbs pushing the floating plate pair below ground, where the off
+       summing-node switches leak; the same kick takes the Cf bottom plate to 2 to 27 mV.
+     - serious
+     - Failure note corrected; a plate-side dummy that cancels the kick is the next step.
+     - Failure notes (Radius lost with bootstrapped integrating plates).
+   * - SP3
+     - With swtg_l back in series with Ci the code 0 margin at ss, -40 C returns to 49.7 deg.
+     - minor
+     - The 60 deg work at ss, -40 C includes the output gate again.
+     - ota_ac; pending row ota_phase_margin.
+   * - SP4
+     - ota_settle reads 0.399 % and 0.425 % at the slow corners, against 0.347 % and 0.326 % with
+       swbs on every output plate, so the gm needed grows from about 20 % to about 26 %.
+     - minor
+     - The settling budget is restated in the pending row.
+     - ota_settle; pending row ota_settling.
+   * - SP5
+     - Comments in the sequencer and its bench still named the PL lines as bootstrapped, and the
+       switch bench loaded swbs with a quarter of Ca.
+     - minor
+     - Comments restated; the bench loads a quarter of R1's Cf (1.26 pF).
+     - Switch bench.

@@ -124,14 +124,18 @@ Radius lost with bootstrapped integrating plates
    ===================================================== ========== ==========
 
    The half-rate run rules out incomplete settling, and no change to the cell restored the radius.
-   Each swbs that turns on at a state edge draws its boost capacitor's charge (about 0.5 pC in R1)
-   from the OTA output at the edge at which the previous integrating capacitor's output switch
-   opens, and a wider switch or a bootstrap taken from the plate made the loss worse, which points
-   at the plate following a disturbed output before its switch opens; the mechanism is not
-   confirmed. The Ca and Cb output plates went back to transmission gates, which also read better
-   at ss_1v08_m40c (0.35 % against 3.15 %). The Cf plates keep swbs; there the centre at
-   ff_1v32_125c reads 2.75 % high (alpha low), and neither a faster gate pull-down (3.2 %) nor a
-   half clock rate (3.1 %) moved it.
+   A run with the Ca1 plates saved (review of the change, below) shows the cause. When a swbs
+   turns off, its gate falls by the output level plus about 0.8 VDD, and the channel charge and
+   the overlap push the floating plate pair down: at ff_1v32_125c ca1o fell from 0.61 to 0.32 V
+   and the summing plate to -44 mV. The off summing-node NMOS switches then conduct, and the
+   stored voltage drifts by 1.7 to 3.3 mV over the 24 ns hold, rising with the output level. A
+   transmission gate kicks the plate up, and the drift is -0.02 mV. The Ca and Cb output plates
+   went back to transmission gates, which also read better at ss_1v08_m40c (0.35 % against
+   3.15 %). The Cf plates keep swbs. There the same kick takes the floating bottom plate from
+   0.29 V to 2 to 27 mV, lower at higher output levels, and Cf passes 0.25 % less signal charge
+   than through swtg_l at ff_1v32_125c (a deck of the Cf network alone), so the centre there
+   reads 2.75 % high (alpha low), against 0.29 % with swtg_l on Cf. Cancelling the turn-off kick
+   (for example a plate-side dummy sized to M1's gate charge) is the next step; it was not tried.
 
 Tone at -0.9 read 1 dB high
    tone_am9 at typical reads the -6 dBFS tone at -5.06 dBFS (0.96 dB, limit 0.5 dB), and R1 swings

@@ -154,9 +154,10 @@ module sequencer (
     assign dout1_next = count == 4'd0 ? yb : lines[32];
     assign dclk_next  = count >= 4'd4 && count <= 4'd11;
 
-    // PL0 to PL3, FV1 and FV2 drive bootstrapped switches, whose boost
-    // capacitors charge only while the line is low, so they take no clear or
-    // code term and are low in reset. PL0 and FV2 rise at the first edge after
+    // FV1 and FV2 drive bootstrapped switches, whose boost capacitors charge
+    // only while the line is low, so they take no clear or code term and are
+    // low in reset; the PL lines keep the same rule, so the integrating plates
+    // can take such switches too. PL0 and FV2 rise at the first edge after
     // release, so a reset shorter than six states leaves them short of charge.
     assign next_lines = {
         l2 && parity, l1 && parity, l2 && !parity, l1 && !parity,

@@ -11,7 +11,7 @@ module sequencer_tb;
     // at release before their boost capacitors have had six states low
     localparam real RESET_WIDTH = 300.0;
 
-    // lines of bootstrapped switches: PL0 to PL3, A1, A2, FV1, FV2
+    // lines of bootstrapped switches (A1, A2, FV1, FV2) and the PL lines, which keep their rule
     localparam logic [37:0] BOOSTED = 38'h3C_0000_0780;
     localparam real BOOST_LOW = 6 * PERIOD;
 
