@@ -25,7 +25,8 @@ Findings on the plan
      - serious
      - b1 = a1 = 0.25, R2 with its own DAC capacitors (c1 = 0.25, a2 = 0.125 on half units), OTA
        linear to +-0.28 V per side.
-     - The behavioural loop (tis.loop) gives 0.45 V and 0.36 V differential peaks in R1 and R2;
+     - The behavioural loop (tis.loop, the run named in the datasheet's Architecture section)
+       gives 0.45 V and 0.36 V differential peaks in R1 and R2;
        tone_ap9, tone_a0 and tone_am9 print r1_peak_v and r2_peak_v on transistors.
    * - DR2
      - kT/C at alpha +-0.9 is input-referred by 1/(1 - alpha^2); 63.9 dB at 125 C, not 71 dB.

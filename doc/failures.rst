@@ -525,6 +525,29 @@ Common mode thrown after the clear
    300 ns and the clock stopped. The common mode then stays within 15 mV of VCM after the clear
    and the centre at +0.9 reads 0.51 % at typical (``signoff sim`` ringdown_ap9).
 
+Common mode dip at the ring's start at ss, 1.08 V, -40 C
+   ringdown_ap9 at ss_1v08_m40c holds R1's output common mode at 0.71 V in the clear and lets it
+   fall to 0.30 to 0.45 V in the first 100 ns of the ring, back near 0.6 V after about 200 ns;
+   at ss_1v08_125c it stays within 0.53 to 0.60 V. It stays with the bootstrapped switches. Runs
+   on copies of the run's deck (ringdown_ap9, ss_1v08_m40c, swbs on all sixteen plates):
+
+   ============================================= ============= ============== ========
+   run                                           cm in clear   cm after clear centre
+   ============================================= ============= ============== ========
+   as built                                      0.71 V        0.35 V         4.49 %
+   clear's output gates ideal                    0.62 V        0.37 V         3.93 %
+   CMFB phases alternating through the clear     0.71 V        0.30 V         3.76 %
+   ============================================= ============= ============== ========
+
+   Neither the clear's gates nor the CMFB's refresh in the clear sets the dip. A run with the
+   bias lines saved shows the cause: the cascode and sink levels VBNS, VBNC and VBPC are driven
+   by diodes at a copy of the core current against about 10 pF of OTA gates each, are still
+   moving at the end of the 300 ns reset (VBNS 0.58 V at 140 ns, 0.40 V at 300 ns), and step at
+   the clear's release (VBNS 0.41 to 0.50 V over the next 100 ns), which moves the OTA's
+   operating point while VCTL follows VBREF. Stiffer bias lines (more current in the copies, or
+   decoupling with a longer reset) would fix it. More current costs power that the 5.2 mW row
+   does not have, so no fix was tried; it stands in the pending list.
+
 Tone run aborted at ss, 1.08 V, -40 C
    With VBREF back on the OTA's need, tone_a0 at ss_1v08_m40c stopped with "Too many iterations
    without convergence" after 46 rounds of the operating point: each round settled the analog
@@ -677,7 +700,8 @@ Measurements
 
 SNDR read 55 dB from an ideal loop
    A rectangular window leaked the shaped out-of-band noise into the 200 kHz band. Fix: the SNDR
-   estimator uses a Blackman-Harris window (78 to 81 dB from the behavioural loop).
+   estimator uses a Blackman-Harris window (78.2 to 81.4 dB from the behavioural loop, the run
+   named in the datasheet's Architecture section).
 
 Swapped DOUT pair not seen at alpha 0
    At alpha 0 a swapped pair moves the tone to its mirror 100 kHz away, inside the main lobe of a
