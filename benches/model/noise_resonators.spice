@@ -37,9 +37,7 @@ xdcx vcmx 0 cap_cmim w=57u l=57u m=2
 xbias ibias vbp vbpc vbn vbns vbnc vbref vdd 0 bias
 
 * state 0 with both decisions high; the lines that differ between alpha +0.9 and code 0 follow
-* valpha, which the control section sets to 0 for code 0. A bootstrapped switch that is on holds
-* its gate near VDD at dc, about a threshold under its boosted level; the integrated kT/C noise
-* does not depend on the switch resistance
+* valpha, which the control section sets to 0 for code 0
 valpha alpha_on 0 {vdd}
 vph0 ph0 0 {vdd}
 vph1 ph1 0 0
@@ -126,6 +124,27 @@ bsumn sumn_servo 0 v = v(vcmx) + v(r1n) - v(vcm)
 lsumn sumn_servo r1sn 1e9
 bctl ctl_servo 0 v = v(vbref) + (v(r1p) + v(r1n))/2 - v(vcm)
 lctl ctl_servo xr1.vctl 1e9
+
+* cf's bootstrapped switches: the boost capacitor is open at dc, and with its gate left free the
+* cold operating point latched with the outputs at 1.05 V, so a source through 1 GH holds each gate
+* at its bottom plate plus the boost that the switch bench reads (as in ota_ac), scaled by its line
+.param boost_ratio = {cap_carea > 1.6e-15 ? 0.8195 : (cap_carea < 1.4e-15 ? 0.7750 : 0.7998)}
+bboost_f1p_o boost_f1p_o 0 v = v(xr1.xf1p_o.bb) + {boost_ratio} * v(a1)
+lboost_f1p_o boost_f1p_o xr1.xf1p_o.g 1e9
+bboost_f1n_o boost_f1n_o 0 v = v(xr1.xf1n_o.bb) + {boost_ratio} * v(a1)
+lboost_f1n_o boost_f1n_o xr1.xf1n_o.g 1e9
+bboost_f2p_o boost_f2p_o 0 v = v(xr1.xf2p_o.bb) + {boost_ratio} * v(a2)
+lboost_f2p_o boost_f2p_o xr1.xf2p_o.g 1e9
+bboost_f2n_o boost_f2n_o 0 v = v(xr1.xf2n_o.bb) + {boost_ratio} * v(a2)
+lboost_f2n_o boost_f2n_o xr1.xf2n_o.g 1e9
+bboost_f1p_vcm boost_f1p_vcm 0 v = v(xr1.xf1p_vcm.bb) + {boost_ratio} * v(fv1)
+lboost_f1p_vcm boost_f1p_vcm xr1.xf1p_vcm.g 1e9
+bboost_f1n_vcm boost_f1n_vcm 0 v = v(xr1.xf1n_vcm.bb) + {boost_ratio} * v(fv1)
+lboost_f1n_vcm boost_f1n_vcm xr1.xf1n_vcm.g 1e9
+bboost_f2p_vcm boost_f2p_vcm 0 v = v(xr1.xf2p_vcm.bb) + {boost_ratio} * v(fv2)
+lboost_f2p_vcm boost_f2p_vcm xr1.xf2p_vcm.g 1e9
+bboost_f2n_vcm boost_f2n_vcm 0 v = v(xr1.xf2n_vcm.bb) + {boost_ratio} * v(fv2)
+lboost_f2n_vcm boost_f2n_vcm xr1.xf2n_vcm.g 1e9
 
 * probes across the core of each group pair (cap_cmim's node 1, inside its series resistor, so that
 * the resistor's noise up to a terahertz is not read as charge): sampling cs0 and calpha1,
