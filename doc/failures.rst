@@ -685,6 +685,16 @@ OTA transfer at the rail at ss, -40 C
    The gain then read 61.4 dB there; typical and ff_1v32_125c kept their figures, and R1's OTA
    at ss_1v08_125c read 53.4 dB against 54.0 dB from the input sweep.
 
+Model's held resonator latched at ss, -40 C
+   In the clean-clone CI run at commit "Review of the switch placement recorded; ..." the model
+   stopped at ss_1v08_m40c with "held resonator off its levels: output 1.052 V common mode", so
+   the SNDR rows had no figure there. The noise deck's operating point used source stepping
+   alone; with the bootstrapped Cf switches it failed there, and the transient fallback settled
+   with the outputs at 1.05 V, where the 1 GH servos had no effect. A dc servo on each Cf switch's
+   boosted gate did not help. Fix: the first try and gmin stepping are allowed again, which
+   converge at 0.602 V. The noise step then took 34 CPU s at ss_1v08_m40c against about 7 s
+   (a run of tis.noise on that run's header and netlist).
+
 SNDR at -0.9 set by the model's settling term
    sndr_am9 reads 62.2 dB at typical and 57.3 to 61.3 dB over the mismatch run, and 46.0 to
    47.0 dB at the slow corners, where the settling fraction at -0.9 is 2.9 % (clean-clone CI run at

@@ -3,11 +3,12 @@ noise spectra of the first resonator held in its first switch state, 1 kHz to 10
 * .noise is refused under klu, which the corner header selects; this later option wins
 .option sparse
 
-* each noise analysis finds its own operating point: source stepping alone takes a quarter of a
-* second, where the first try and gmin stepping take two. The capacitors that hold between open
+* each noise analysis finds its own operating point. Source stepping alone is the fastest, but with
+* the bootstrapped Cf switches it fails at ss, -40 C and the transient fallback latches the outputs
+* at 1.05 V, so the first try and gmin stepping are kept. The capacitors that hold between open
 * switches float, and cold their leakage is too small for any method to converge, so every node
 * also gets 1 Tohm to ground (rshunt, which .noise treats as noiseless)
-.option noopiter gminsteps=0 rshunt=1e12
+.option rshunt=1e12
 
 .param vcm=0.6 vcmx=0.3
 
