@@ -15,6 +15,7 @@ SOURCES = {
     "sequencer_bench": "Icarus, RTL and gate netlist",
     "sequencer_reset": "Icarus, RTL and gate netlist",
     "comparator": "schematic",
+    "switch": "schematic",
 }
 DRAWN = "transistors, drawn OTA and CMFB"
 WORST = re.compile(r"^(?P<value>\S+ ?\S*) \((?P<limit>at (?:most|least) [^)]*)\)(?: at (?P<where>[^;]*))?")

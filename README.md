@@ -25,81 +25,99 @@ plan is in doc/design_review.rst and the design failures met on the way in doc/f
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-20 at commit "Model bench notes that its noise
-terms are an estimate from .noise; datasheet on the model's draws and settling phases; failure note
-on where the per-state charge comes from" (`bash .ci/run`), written by `python3 -m tis.results --markdown` from that run's report; the
-datasheet carries the same table (doc/results.rst). Each figure is the worst over the row's
-corners and samples. "Drawn OTA and CMFB" means that both are simulated from their extracted
-layout (fingers merged) in both resonators, with every other block from its schematic; no other
-block is drawn yet. The ota configuration's row ota_gain_drawn reads 50.7 dB at ff_1v32_125c and
-is pending, as is ota_gain here.
+Figures from the clean-clone CI run of 2026-12-21 at commit "Review of the switch placement
+recorded; failure note names the turn-off kick; ..." (`bash .ci/run`), written by
+`python3 -m tis.results --markdown` from that run's report; the datasheet carries the same table
+(doc/results.rst). Each figure is the worst over the row's corners and samples. "Drawn OTA and
+CMFB" means that both are simulated from their extracted layout (fingers merged) in both
+resonators, with every other block from its schematic; no other block is drawn yet. That run
+ended with SIGNOFF FAIL for three reasons, each mended after it and checked by a shorter run, not
+by a second whole run: signoff read switch_boost's 0.021 mV as a figure that lacked its unit's
+prefix (now taken as printed; ``signoff sim`` of switch), the model's held resonator latched at
+ss_1v08_m40c, so the SNDR rows have no figure there (noise deck fixed; a run of tis.noise and
+``signoff sim`` of model at that corner), and the planted Cf unit fault moved model_centre_ap9
+towards the centre, from 0.996 to 0.758 %, so it was not caught (the fault now adds a unit;
+``signoff run --only faults``). The ota configuration's row ota_gain_drawn reads 50.7 dB at ff_1v32_125c and is
+pending, as is ota_gain here.
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
-| centre_ap9 | at most 1 % | 12.7924 % | ss_1v08_m40c | transistors, drawn OTA and CMFB | pending |
-| centre_a0 | at most 1 % | 0.44354 % | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
-| centre_am9 | at most 1 % | 3.042 % | ss_1v08_125c | transistors, drawn OTA and CMFB | pending |
-| centre_ap9_mismatch | at most 1 % | 0.71099 % | tt_1v20_27c sample 4 | transistors, drawn OTA and CMFB | met |
-| centre_a0_mismatch | at most 1 % | 0.406433 % | tt_1v20_27c sample 5 | transistors, drawn OTA and CMFB | met |
-| centre_am9_mismatch | at most 1 % | 0.709173 % | tt_1v20_27c sample 7 | transistors, drawn OTA and CMFB | met |
-| radius_ap9 | at least 0.985 | 0.99143 | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
-| radius_a0 | at least 0.985 | 0.992394 | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
-| radius_am9 | at least 0.985 | 0.989227 | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
-| radius_ap9_mismatch | at least 0.985 | 0.995907 | tt_1v20_27c sample 4 | transistors, drawn OTA and CMFB | met |
-| radius_a0_mismatch | at least 0.985 | 0.994572 | tt_1v20_27c sample 1 | transistors, drawn OTA and CMFB | met |
-| radius_am9_mismatch | at least 0.985 | 0.998679 | tt_1v20_27c sample 4 | transistors, drawn OTA and CMFB | met |
-| ota_gain | at least 54 dB | 50.7116 dB | ff_1v32_125c temp=125 | transistors, drawn OTA and CMFB | pending |
-| ota_phase_margin | at least 60 deg | 49.6779 deg | ss_1v08_m40c temp=-40 | transistors, drawn OTA and CMFB | pending |
-| cmfb_phase_margin | at least 45 deg | 56.317 deg | ss_1v08_m40c temp=-40 | transistors, drawn OTA and CMFB | met |
-| ota_settling | at most 0.1 % | 0.871611 % | ss_1v08_125c | transistors, drawn OTA and CMFB | pending |
+| centre_ap9 | at most 1 % | 4.66844 % | ss_1v08_125c | transistors, drawn OTA and CMFB | pending |
+| centre_a0 | at most 1 % | 0.446519 % | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| centre_am9 | at most 1 % | 1.84452 % | ss_1v08_125c | transistors, drawn OTA and CMFB | pending |
+| centre_ap9_mismatch | at most 1 % | 0.556473 % | tt_1v20_27c sample 3 | transistors, drawn OTA and CMFB | met |
+| centre_a0_mismatch | at most 1 % | 0.412249 % | tt_1v20_27c sample 5 | transistors, drawn OTA and CMFB | met |
+| centre_am9_mismatch | at most 1 % | 0.634646 % | tt_1v20_27c sample 7 | transistors, drawn OTA and CMFB | met |
+| radius_ap9 | at least 0.985 | 0.990079 | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| radius_a0 | at least 0.985 | 0.992478 | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| radius_am9 | at least 0.985 | 0.98811 | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| radius_ap9_mismatch | at least 0.985 | 0.995017 | tt_1v20_27c sample 4 | transistors, drawn OTA and CMFB | met |
+| radius_a0_mismatch | at least 0.985 | 0.994996 | tt_1v20_27c sample 2 | transistors, drawn OTA and CMFB | met |
+| radius_am9_mismatch | at least 0.985 | 0.996392 | tt_1v20_27c sample 4 | transistors, drawn OTA and CMFB | met |
+| ota_gain | at least 54 dB | 50.698 dB | ff_1v32_125c temp=125 | transistors, drawn OTA and CMFB | pending |
+| ota_phase_margin | at least 60 deg | 49.6822 deg | ss_1v08_m40c temp=-40 | transistors, drawn OTA and CMFB | pending |
+| cmfb_phase_margin | at least 45 deg | 56.3153 deg | ss_1v08_m40c temp=-40 | transistors, drawn OTA and CMFB | met |
+| ota_settling | at most 0.1 % | 0.425404 % | ss_1v08_125c | transistors, drawn OTA and CMFB | pending |
 | comparator_resolve | at most 3 ns | 0.9332 ns | ss_1v08_m40c | schematic | met |
-| main_ap9_typical | at most 0.5 dB | 0.458983 dB | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
-| main_a0_typical | at most 0.5 dB | 0.0285997 dB | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
-| main_am9_typical | at most 0.5 dB | 0.970226 dB | tt_1v20_27c | transistors, drawn OTA and CMFB | pending |
-| main_a0 | at most 0.5 dB | 0.355236 dB | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
-| startup | at most 20 mV | 14.3196 mV | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
-| power | at most 5.2 mW | 4.96205 mW | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
-| sndr_a0 | at least 66 dB | 61.618 dB | ss_1v08_m40c | model, parameters from block simulations | pending |
-| sndr_ap9 | at least 62 dB | 59.6223 dB | ff_1v32_125c | model, parameters from block simulations | pending |
-| sndr_am9 | at least 62 dB | 46.0176 dB | ss_1v08_125c | model, parameters from block simulations | pending |
-| sndr_a0_mismatch | at least 66 dB | 44.0465 dB | tt_1v20_27c sample 3 | model, parameters from block simulations | pending |
-| sndr_ap9_mismatch | at least 62 dB | 62.7354 dB | tt_1v20_27c sample 7 | model, parameters from block simulations | met |
-| sndr_am9_mismatch | at least 62 dB | 57.2874 dB | tt_1v20_27c sample 6 | model, parameters from block simulations | pending |
-| model_agreement | at most 0.3 % | 12.8702 % | ss_1v08_m40c | model and transistor ring-down | pending |
+| main_ap9_typical | at most 0.5 dB | 0.406964 dB | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
+| main_a0_typical | at most 0.5 dB | 0.0232812 dB | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
+| main_am9_typical | at most 0.5 dB | 0.559131 dB | tt_1v20_27c | transistors, drawn OTA and CMFB | pending |
+| main_a0 | at most 0.5 dB | 0.329317 dB | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| startup | at most 20 mV | 14.1569 mV | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
+| power | at most 5.2 mW | 5.148049 mW | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
+| sndr_a0 |  | 1 of 4 runs gave no value: at ss_1v08_m40c, the command of bench model exited with 1: error: held resonator off its levels: output 1.052 V common mode, 0.000 V differential, summing nodes 0.739 V; see build/signoff/modulator/spec/model/ss_1v08_m40c/command.log |  | model, parameters from block simulations | error |
+| sndr_ap9 |  | 1 of 4 runs gave no value: at ss_1v08_m40c, the command of bench model exited with 1: error: held resonator off its levels: output 1.052 V common mode, 0.000 V differential, summing nodes 0.739 V; see build/signoff/modulator/spec/model/ss_1v08_m40c/command.log |  | model, parameters from block simulations | error |
+| sndr_am9 |  | 1 of 4 runs gave no value: at ss_1v08_m40c, the command of bench model exited with 1: error: held resonator off its levels: output 1.052 V common mode, 0.000 V differential, summing nodes 0.739 V; see build/signoff/modulator/spec/model/ss_1v08_m40c/command.log |  | model, parameters from block simulations | error |
+| sndr_a0_mismatch | at least 66 dB | 46.306 dB | tt_1v20_27c sample 5 | model, parameters from block simulations | pending |
+| sndr_ap9_mismatch | at least 62 dB | 62.8587 dB | tt_1v20_27c sample 7 | model, parameters from block simulations | met |
+| sndr_am9_mismatch | at least 62 dB | 63.3423 dB | tt_1v20_27c sample 1 | model, parameters from block simulations | met |
+| sndr_a0_stretch |  | 1 of 4 runs gave no value: at ss_1v08_m40c, the command of bench model exited with 1: error: held resonator off its levels: output 1.052 V common mode, 0.000 V differential, summing nodes 0.739 V; see build/signoff/modulator/spec/model/ss_1v08_m40c/command.log |  | model, parameters from block simulations | stretch, gates nothing |
+| model_agreement | at most 0.3 % | 4.92046 % | ss_1v08_125c | model and transistor ring-down | pending |
 | sequencer_bench | at most 0 | 0 | tt_1v20_27c | Icarus, RTL and gate netlist | met |
 | sequencer_reset | at most 0 | 0 | tt_1v20_27c | Icarus, RTL and gate netlist | met |
 | sequencer_routed | at most 0 | 0 | tt_1v20_27c | OpenROAD flow, OpenSTA | met |
-| sequencer_setup | at least 0 ns | 0.4548 ns | tt_1v20_27c | OpenROAD flow, OpenSTA | met |
-| sequencer_hold | at least 0 ns | 0.0648 ns | tt_1v20_27c | OpenROAD flow, OpenSTA | met |
+| sequencer_setup | at least 0 ns | 0.1756 ns | tt_1v20_27c | OpenROAD flow, OpenSTA | met |
+| sequencer_hold | at least 0 ns | 0.079 ns | tt_1v20_27c | OpenROAD flow, OpenSTA | met |
+| switch_ron | at most 150 ohm | 125.889 ohm | ss_1v08_m40c | schematic | met |
+| switch_stress | at most 1.32 V | 1.32 V | ff_1v32_125c | schematic | met |
+| switch_gate_off | at most 10 mV | 0.578809 mV | ss_1v08_125c | schematic | met |
+| switch_boost |  | boost_short_mv is 0.021 against at most 20 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["boost_short_mv"] |  | schematic | missed |
 | ring_start_ap9 | at most 1 | 0 | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
 | ring_start_ap9_mismatch | at most 1 | 0 | tt_1v20_27c sample 1 | transistors, drawn OTA and CMFB | met |
 | ring_start_a0 | at most 1 | 0 | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
 | ring_start_a0_mismatch | at most 1 | 0 | tt_1v20_27c sample 1 | transistors, drawn OTA and CMFB | met |
 | ring_start_am9 | at most 1 | 0 | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
 | ring_start_am9_mismatch | at most 1 | 0 | tt_1v20_27c sample 1 | transistors, drawn OTA and CMFB | met |
-| model_centre_ap9 | at most 1 % | 0.424566 % | tt_1v20_27c | model, parameters from block simulations | met |
+| model_centre_ap9 | at most 1 % | 0.995659 % | tt_1v20_27c | model, parameters from block simulations | met |
+
+Bootstrapped switches (swbs) on the Cf output and VCM plates took the centre at +0.9 at
+ss_1v08_m40c from 12.8 % to 0.35 % and at -0.9 from 2.8 % to 1.29 %. With swbs also on the Ca and
+Cb output plates the radius at ff_1v32_125c fell to 0.975, so those plates kept their transmission
+gates (failure notes, Radius lost with bootstrapped integrating plates). The centre rows stay
+unmet: 4.67 % and 1.84 % at ss_1v08_125c, where the OTA's settling (0.43 %) and gain remain, and
+2.75 % at +0.9 at ff_1v32_125c, where the turn-off kick of swbs moves Cf's bottom plate. The
+three attempts are in the failure notes (Centre at +-0.9 lost at ss, 1.08 V). The tone at -0.9
+now reads 0.56 dB high at typical (0.97 dB before).
 
 The model's rows take every parameter from block simulations at the run's corner and sample
-(datasheet, Behavioural model). At typical the model reads 64.5, 73.9 and 62.2 dB at +0.9, 0 and
--0.9, and the stretch row (72 dB at alpha 0) is met there and at ff_1v32_125c and missed at the
-slow corners (61.6 and 63.1 dB); it gates nothing. The SNDR rows miss where the OTA rows miss: at
--0.9 the settling fraction of R1 reaches 2.9 % at the slow corners (46 to 47 dB), at +0.9 the
-model reads 61.7 dB at ss_1v08_125c and 59.6 dB at ff_1v32_125c, where the OTA's gain falls from
-50.7 dB to about 37 dB at 0.4 V of swing. Over the mismatch run, code 0
-reads 44 to 56 dB: R1's switches leave a different charge in each of the four states, a tone at
-fs/4 in the middle of the code 0 band, which is the second review's case R1. The model's centre
-agrees with the transistor ring-down within 0.27 % at typical and 1.23 % at ff_1v32_125c, and is
-10 to 13 % off at the slow corners, where the transistors lose the 2 alpha term (centre_ap9). Each
-of these stands in signoff/pending with its reason. The failure notes (Model) give the attempts on
-the agreement; no design change has been tried yet for the SNDR rows.
+(datasheet, Behavioural model). At typical the model reads 65.7, 75.4 and 65.1 dB at +0.9, 0 and
+-0.9, and the stretch row (72 dB at alpha 0) is met there and at ff_1v32_125c (73.6 dB) and
+missed at ss_1v08_125c (70.5 dB); it gates nothing. The SNDR rows miss where the OTA rows miss:
+58.9 and 58.8 dB at +0.9 and -0.9 at ff_1v32_125c, where the OTA's gain is lowest, and 54.3 dB at
+-0.9 at ss_1v08_125c, where R1's settling fraction reaches 1.7 %. Over the mismatch run, +0.9 and
+-0.9 are met (62.9 and 63.3 dB worst) and code 0 reads 46 to 60 dB: R1's switches leave a
+different charge in each of the four states, a tone at fs/4 in the middle of the code 0 band. The
+model's centre agrees with the transistor ring-down within 0.81 % at typical and 4.9 % at
+ss_1v08_125c. Each of these stands in signoff/pending with its reason.
 
-The sequencer's flow routes with no violation and has 0.455 ns of setup and 0.065 ns of hold slack
-at the slow and fast corners with the 5 % derate. The power row still takes the synthesized
-sequencer netlist, which has no clock tree; the routed one would put the power at about 5.25 mW
-(an estimate, listed as power_flow_netlist in signoff/pending).
+The sequencer's flow routes with no violation and has 0.176 ns of setup and 0.079 ns of hold slack
+at the slow and fast corners with the 5 % derate (0.455 and 0.065 ns before the bootstrapped
+lines). The power row is the worst of the three codes, 5.148 mW at +0.9. It still takes the
+synthesized sequencer netlist, which has no clock tree; the routed one would put it at about
+5.5 mW (an estimate, listed as power_flow_netlist in signoff/pending).
 
 The planted faults are each caught: the sequencer slip by sequencer_bench, the comparator slip by
-comparator_resolve, the OTA layout slip in the ota configuration, and one Cf unit dropped from one
+comparator_resolve, the OTA layout slip in the ota configuration, and one Cf unit too many in one
 bank by model_centre_ap9, the model's own 16-sample ring-down at typical.
 
 ## Plots
@@ -145,7 +163,7 @@ also need matplotlib, which CI does not install. The IHP SG13G2 kit is taken fro
 
 | folder | content |
 |---|---|
-| xschem/ | leaf cells: ota, cmfb, bias, comparator, switches (swn_l, swn_s, swtg_l, swtg_s) |
+| xschem/ | leaf cells: ota, cmfb, bias, comparator, switches (swbs, swn_l, swn_s, swtg_l, swtg_s) |
 | spice/ | resonator (capacitor array, switches, drivers, ota and cmfb) and the modulator |
 | rtl/ | the sequencer, its cosimulation wrapper and synthesis script |
 | benches/ | ngspice decks, one per bench; benches/model/ holds the model's block decks |
@@ -157,27 +175,33 @@ also need matplotlib, which CI does not install. The IHP SG13G2 kit is taken fro
 
 ## CI time
 
-The whole CI run (`bash .ci/run` on a clean clone with an empty HOME, CI=true, 8 cores, nothing
-else running) at the commit named under Results took 33 minutes of wall time and 238.5 CPU
-minutes (user and system), against a budget of 240, so only 1.5 CPU minutes are left; the run
-before it, at commit "Behavioural model from block simulations ...", took 32 minutes and 236. On
-two cores it would take about 119 minutes if the CPU time stayed the same (an estimate; no run on
-two cores was made). Part of the CPU time is the contention of eight parallel runs: the model's
-two settling runs took 53 to 67 CPU s at typical alone and 147 to 303 s inside CI. The run ended
-with SIGNOFF OPEN for both configurations, and `.ci/run` exited 0.
+The whole CI run named under Results (`bash .ci/run` on a clean clone with an empty HOME,
+CI=true, 8 cores) took 82.5 minutes of wall time and 538 CPU minutes (user 533.3, system 5.0),
+against an aim of 30 minutes and a budget of 240 CPU minutes, so it is over by 298 CPU minutes. On
+two cores it would take about 270 minutes, past the 120-minute limit (an estimate; no run on two
+cores was made). The run before it (commit "Model bench notes that its noise terms are an
+estimate from .noise; ...") took 33 minutes and 238.5 CPU minutes on an earlier machine. Most of
+the rise is the machine: the landed ring-down at typical costs 0.183 CPU s per simulated ns here
+(``signoff sim`` of ringdown_ap9 at the landed commit), where that run read 0.09 to 0.11, and
+every bench rose by a factor of 2 to 2.8, including those the change barely touched. The change
+itself adds the ip bench's three codes (428.5 instead of 230 ns, 9 more CPU minutes at the earlier
+rate), about 2 % on each resonator run for the eight swbs per resonator (0.187 against 0.183 CPU s
+per ns at typical, in separate runs on a loaded machine), and about 27 CPU s per model run for the noise deck's gmin stepping
+(added after that run). For the last 25 minutes other runs shared the machine with CI.
 
 | bench | runs | CPU minutes | CPU s per simulated ns at typical |
 |---|---|---|---|
-| model (block simulations and three 65,536-sample loops) | 12 | 66 | |
-| agreement (two transistor ring-downs, two settling runs) | 4 | 25 | |
-| ringdown_ap9, _a0, _am9 | 36 | 46 | 0.09 to 0.11 |
-| tone_a0, _ap9, _am9 | 6 | 47 | 0.18 to 0.20 |
-| startup | 4 | 14 | 0.16 |
-| ip (sequencer's gate netlist) | 1 | 9 | 2.3 |
-| ota_settle, ota_ac, comparator | 32 | 8 | |
-| sequencer flow and benches, faults (one model run), the ota configuration and the build | | 24 | |
+| model (block simulations and three 65,536-sample loops) | 12 | 124 | |
+| agreement (two transistor ring-downs, two settling runs) | 4 | 62 | |
+| ringdown_ap9, _a0, _am9 | 36 | 131 | 0.28 to 0.31 |
+| tone_a0, _ap9, _am9 | 6 | 101 | 0.39 to 0.41 |
+| startup | 4 | 29 | 0.38 |
+| ip (sequencer's gate netlist, three codes) | 1 | 20.5 | 2.9 |
+| ota_settle, ota_ac, comparator, switch | 36 | 14.5 | |
+| sequencer flow and benches, faults, the ota configuration and the build | | 56 | |
 
-In the model, R1's two settling runs at half clock rate take two thirds to three quarters of the
-CPU time and the loops 3 to 5 s. A bench added to CI must first free its CPU time elsewhere. The
-settling runs keep ngspice's trtol of 1 that the ota_settle row needs; running the model's copies
-at the analog default of 7 is the first place to look.
+The bench figures are the CPU seconds that each run reports, summed from the run folders; the
+last row is the rest of the measured total. In the model, R1's two settling runs at half clock
+rate take most of the CPU time and the loops 8 to 10 s. The settling runs keep ngspice's trtol of
+1 that the ota_settle row needs. CPU comes back first where no figure moves: the contention of
+eight parallel runs, and the records' lengths.
