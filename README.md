@@ -106,7 +106,10 @@ missed at ss_1v08_125c (70.5 dB); it gates nothing. The SNDR rows miss where the
 58.9 and 58.8 dB at +0.9 and -0.9 at ff_1v32_125c, where the OTA's gain is lowest, and 54.3 dB at
 -0.9 at ss_1v08_125c, where R1's settling fraction reaches 1.7 %. Over the mismatch run, +0.9 and
 -0.9 are met (62.9 and 63.3 dB worst) and code 0 reads 46 to 60 dB: R1's switches leave a
-different charge in each of the four states, a tone at fs/4 in the middle of the code 0 band. The
+different charge in each of the four states, a tone at fs/4 in the middle of the code 0 band.
+After the noise deck's fix, ``signoff sim`` of model at ss_1v08_m40c reads 64.0, 71.3 and 57.7 dB
+at +0.9, 0 and -0.9, so sndr_a0 is met at every corner (70.5 dB worst, ss_1v08_125c) and left the
+pending list; sndr_am9 misses there too. The
 model's centre agrees with the transistor ring-down within 0.81 % at typical and 4.9 % at
 ss_1v08_125c. Each of these stands in signoff/pending with its reason.
 
