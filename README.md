@@ -36,8 +36,10 @@ by a second whole run: signoff read switch_boost's 0.021 mV as a figure that lac
 prefix (now taken as printed; ``signoff sim`` of switch), the model's held resonator latched at
 ss_1v08_m40c, so the SNDR rows have no figure there (noise deck fixed; a run of tis.noise and
 ``signoff sim`` of model at that corner), and the planted Cf unit fault moved model_centre_ap9
-towards the centre, from 0.996 to 0.758 %, so it was not caught (the fault now adds a unit;
-``signoff run --only faults``). The ota configuration's row ota_gain_drawn reads 50.7 dB at ff_1v32_125c and is
+towards the centre, from 0.996 to 0.758 %, so it was not caught (the fault now adds a unit, and
+in ``signoff run --only faults`` each of the three faulted copies failed its row, model_centre_ap9
+at 2.78 %; that run was stopped before its clean baseline finished, and the clean figures are
+the CI run's). The ota configuration's row ota_gain_drawn reads 50.7 dB at ff_1v32_125c and is
 pending, as is ota_gain here.
 
 | row | limit | figure | where | source | status |
