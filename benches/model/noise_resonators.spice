@@ -126,9 +126,9 @@ lsumn sumn_servo r1sn 1e9
 bctl ctl_servo 0 v = v(vbref) + (v(r1p) + v(r1n))/2 - v(vcm)
 lctl ctl_servo xr1.vctl 1e9
 
-* cf's bootstrapped switches: the boost capacitor is open at dc, and with its gate left free the
-* cold operating point latched with the outputs at 1.05 V, so a source through 1 GH holds each gate
-* at its bottom plate plus the boost that the switch bench reads (as in ota_ac), scaled by its line
+* cf's bootstrapped switches: the boost capacitor is open at dc, so a source through 1 GH holds
+* each gate at its bottom plate plus the boost that the switch bench reads (as in ota_ac), scaled by
+* its line; left free, an on switch's gate rests near VDD, a threshold under its boosted level
 .param boost_ratio = {cap_carea > 1.6e-15 ? 0.8195 : (cap_carea < 1.4e-15 ? 0.7750 : 0.7998)}
 bboost_f1p_o boost_f1p_o 0 v = v(xr1.xf1p_o.bb) + {boost_ratio} * v(a1)
 lboost_f1p_o boost_f1p_o xr1.xf1p_o.g 1e9
