@@ -685,6 +685,13 @@ OTA transfer at the rail at ss, -40 C
    The gain then read 61.4 dB there; typical and ff_1v32_125c kept their figures, and R1's OTA
    at ss_1v08_125c read 53.4 dB against 54.0 dB from the input sweep.
 
+Cf unit fault not caught after the trim change
+   With the Cf trim at 0.45 % the model's centre at +0.9 sits 0.996 % on the low side at typical,
+   and the planted fault that dropped one Cf unit moved it towards the centre (0.758 %), so
+   model_centre_ap9 did not fail in the clean-clone CI run at commit "Review of the switch
+   placement recorded; ...". Fix: the fault adds a unit instead; the faulted copy reads 2.78 %
+   (``signoff run --only faults``).
+
 Model's held resonator latched at ss, -40 C
    In the clean-clone CI run at commit "Review of the switch placement recorded; ..." the model
    stopped at ss_1v08_m40c with "held resonator off its levels: output 1.052 V common mode", so
