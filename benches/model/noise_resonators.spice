@@ -10,6 +10,10 @@ noise spectra of the first resonator held in its first switch state, 1 kHz to 10
 * also gets 1 Tohm to ground (rshunt, which .noise treats as noiseless)
 .option rshunt=1e12
 
+* the held loop has a second solution with the outputs near 0.9 V, which five of eight mismatch
+* samples found without these
+.nodeset v(r1p)={vcm} v(r1n)={vcm} v(r1sp)={vcmx} v(r1sn)={vcmx}
+
 .param vcm=0.6 vcmx=0.3
 
 * supplies, references and input
