@@ -703,14 +703,14 @@ Model's held resonator latched at ss, -40 C
    (a run of tis.noise on that run's header and netlist).
 
 Model's held resonator latched on five mismatch samples
-   With gmin stepping allowed again, the model stopped on mismatch samples 4 to 8 at typical with
-   "held resonator off its levels: output 0.895 V common mode" (``signoff sim`` of model at every
-   corner and sample, 2026-12-21), so the three mismatch SNDR rows had no figure. The held loop has
-   a second solution with both outputs near 0.9 V and the summing nodes at 0.62 V, and the
-   operating point search found it from a cold start. Fix: nodesets put R1's outputs at VCM and its
-   summing nodes at VCMX for the first iterations. The noise step then converged at all four
-   corners and all eight samples (tis.noise on each header of that run, 17 to 30 CPU s each), with
-   the figures of the runs that had converged before unchanged.
+   With a zero-volt meter in each block's supply (a scratch copy of the netlist, not kept), the
+   model stopped on mismatch samples 4 to 8 at typical with "held resonator off its levels: output
+   0.895 V common mode" (``signoff sim`` of model, 2026-12-21). The held loop has a second solution
+   with both outputs near 0.9 V and the summing nodes at 0.62 V, and which one the operating point
+   search finds depends on no more than the order of the netlist. Fix: nodesets put R1's outputs at
+   VCM and its summing nodes at VCMX for the first iterations. With the netlist as built the noise
+   step then converged at all four corners and all eight samples, with the figures it gave without
+   them (tis.noise on each header of that run, 12 to 28 CPU s each).
 
 SNDR at -0.9 set by the model's settling term
    sndr_am9 reads 62.2 dB at typical and 57.3 to 61.3 dB over the mismatch run, and 46.0 to
