@@ -316,7 +316,8 @@ OTA settling at ss, 1.08 V, -40 C and 125 C
    nodes in both copies show the OTA's input still creeping by 35 to 45 uV between 20 and 40 ns
    into the phase at -40 C, where at 125 C it moves by about 10 uV. The OTA therefore has a slow
    component of roughly 10 ns at -40 C that neither the switches nor the output capacitors cause,
-   and it makes up nearly all of the 0.156 %. Its source is not traced yet.
+   and it makes up nearly all of the 0.156 %. Its trace is under Slow settling at ss, 1.08 V,
+   -40 C traced.
 
    The OTA's operating point in the running loop, averaged over the 100 ns before the input step in
    the copy with nothing ideal, per unit (R1 has four):
@@ -340,6 +341,120 @@ OTA settling at ss, 1.08 V, -40 C and 125 C
    already runs at a gm/Id of 27, so that gm costs about as much more current. The estimate holds
    for the main pole only. At -40 C the slow component must be found as well, because in the copy
    with every switch ideal it alone exceeds the limit. The row stays unmet.
+
+Slow settling at ss, 1.08 V, -40 C traced
+   The trace used copies of the run.sp that ``signoff sim`` writes for ota_settle at ss_1v08_m40c,
+   run by hand with the kit's .spiceinit and one change each. The copy as drawn reads the row's
+   0.399 %, set by the phase at 462.6 ns. There the OTA's differential input falls from 96 uV at
+   20 ns to 45 uV at 30 ns and 38 uV at 37 ns, a decay of about 5 ns. At 37.5 ns the early
+   bottom-plate edge of the stretched phase (one 6.25 ns state before its end) kicks the output. The
+   final value at 43.25 ns includes that kick, about 0.035 % of the step by a fit of the error
+   before the edge. The earlier probes at 40 ns fell inside this kick, which is why the input seemed
+   to creep.
+
+   ============================================= ========== =================
+   change, ss_1v08_m40c                          error      run
+   ============================================= ========== =================
+   none                                          0.399 %    copy of the deck
+   VBNS, VBNC and VBPC ideal                     0.392 %    copy of the deck
+   VBN ideal                                     0.399 %    copy of the deck
+   VBP ideal                                     0.356 %    copy of the deck
+   every bias line ideal                         0.345 %    copy of the deck
+   VBPC 58 mV lower, ideal                       0.400 %    copy of the deck
+   ============================================= ========== =================
+
+   An ideal line is a source at the line's mean over the last 300 ns of the copy as drawn. The
+   cascode lines take no part. VBP takes 0.043 %: at each phase start the summing nodes' common mode
+   returns from about 0.19 V in the gap to 0.29 V, the tail node follows by 95 mV, and the tail
+   source's gate-drain capacitance kicks VBP by 2.6 mV, which recovers over tens of nanoseconds. A
+   19 pF cap_cmim from VBP to VDD did not recover that share (attempt 2 below), so it needs a
+   stiffer line, not a larger one.
+
+   The OTA was then separated from the switching with a copy of the ota_step deck: the OTA, CMFB and
+   bias in the alpha 0.9 transfer network, switches held closed, the CMFB clock stopped in p1 50 ns
+   before a step that moves the output by 71.5 mV differential. The same deck without the step is
+   subtracted, which removes what the clear and the CMFB clock leave moving. Note that the summing
+   nodes of this copy drift to 0.39 V after the clear, against 0.29 V in the resonator.
+
+   ============================================= ============ ============ ==================
+   change                                        20 ns        30 ns        run
+   ============================================= ============ ============ ==================
+   none, 125 C                                   0.131 %      0.004 %      copy of ota_step
+   none, -40 C                                   0.173 %      0.031 %      copy of ota_step
+   7 mV step, -40 C                              0.123 %      0.011 %      copy of ota_step
+   VCTL held at its waveform without the step    0.183 %      0.033 %      copy of ota_step
+   bias lines held at their waveforms            0.183 %      0.029 %      copy of ota_step
+   10 pF on each sink node                       0.155 %      0.074 %      copy of ota_step
+   10 pF on each output source node (CASP, CASN) 0.398 %      0.167 %      copy of ota_step
+   VBPC 0.41 V                                   0.117 %      0.007 %      copy of ota_step
+   ============================================= ============ ============ ==================
+
+   At 125 C this loop settles as one pole of 2.9 ns. At -40 C its time constant stretches from
+   3.1 ns to 4.5 ns by 30 ns even for a 7 mV step, and the full step adds about 0.05 % at 20 ns. It
+   appears with no switch moving and does not change when VCTL or the bias lines are held, so
+   neither switch leakage nor the CMFB path causes it. It is a doublet of the folded branch at the
+   output sources: M14 and M15 sit at 0.126 V of drain voltage against a saturation voltage of
+   0.129 V at -40 C (gm/gds of 13), a larger capacitance on their drains makes the tail much larger,
+   and about 60 mV more drain voltage removes it (with the summing nodes at 0.45 V in that copy). In
+   the resonator the same VBPC change reads 0.400 %, so this doublet is not what sets the row there.
+   At ss, 1.08 V, -40 C the row is set by the loop's own time constant, VBP and the bottom-plate
+   edge, and no single slow component remains to be removed.
+
+Attempts on the OTA at both slow corners
+   Each attempt resizes the devices of the extracted OTA and keeps its drawn wire capacitances. The
+   settling errors at 20 ns come from copies of the ota_settle deck at each corner, the margins and
+   gains from copies of the ota_ac deck at five of its points (ss_1v08_m40c at -40 and 125 C,
+   ff_1v32_125c at 27 and 125 C, tt_1v20_27c), and the OTA currents come from the ota_ac operating
+   point at typical. The worst margin is always ss_1v08_m40c at -40 C with the code 0 load. Note
+   that R2's OTA is the same cell at a quarter, so every change to the cell costs a quarter more
+   again in R2.
+
+   The attempts are:
+
+   1. tail +25 % (m1 525 um), controlled sinks and sink cascodes +25 % (m5 and m7 230 um, m8 and
+      m9 250 um), input pair 480 um;
+   2. attempt 1 with 19 pF of cap_cmim from VBP to VDD;
+   3. tail +15 % (m1 483 um), controlled sinks 215 um, input pair 480 um.
+
+   ========== ========== ========== ========== ==========
+   attempt    ss -40 C   ss 125 C   tt         ff
+   ========== ========== ========== ========== ==========
+   as drawn   0.399 %    0.425 %    0.123 %    0.099 %
+   1          0.217 %    0.150 %    0.046 %    0.069 %
+   2          0.215 %    0.150 %    not run    not run
+   3          0.237 %    0.227 %    0.073 %    0.074 %
+   ========== ========== ========== ========== ==========
+
+   ========== =========== ============ ============ ============ ================ =================
+   attempt    worst       gain, ff     gain, ss     R1 OTA, tt   R1 and R2, tt    settling bench
+              margin      125 C        125 C                     at 1.2 V         VDD, ss -40/125
+   ========== =========== ============ ============ ============ ================ =================
+   as drawn   49.7 deg    50.7 dB      54.0 dB      2.73 mA      reference        1.79 / 2.97 mA
+   1          45.3 deg    50.7 dB      54.7 dB      3.21 mA      +0.72 mW         2.05 / 3.43 mA
+   2          45.3 deg    50.7 dB      54.7 dB      3.21 mA      +0.72 mW         2.05 / 3.43 mA
+   3          47.6 deg    50.8 dB      54.6 dB      3.02 mA      +0.43 mW         1.95 / 3.25 mA
+   ========== =========== ============ ============ ============ ================ =================
+
+   Of what was tried, only more tail current moves settling much. At -40 C the pair is already near
+   weak inversion, so it gains gm nearly in proportion only when it is widened with the current, and
+   the sinks must grow too. With the tail alone at +25 % the ota_ac operating point at ss, -40 C
+   missed its servo targets with the outputs' common mode 0.48 V off. Every attempt costs code 0
+   margin, because the tail current raises gm while the folding node and the switches in series with
+   Ci stay where they are. Single changes on the cell as drawn gave at most 2 degrees (copies of the
+   ota_ac deck at ss, -40 C): output sources +50 % 51.5 deg, output cascode l 0.35 um 51.1 deg, sink
+   cascodes 120 um 51.5 deg, the last two at 1.7 dB less gain. The gain at ff, 125 C stays near
+   50.7 dB in every attempt, because there the constant-gm current is 2.8 times its ss, -40 C value
+   and the output cascode (0.21 V of drain voltage, gm/gds of 13) and the sink cascode (below its
+   saturation voltage) set the folding node's resistance. No row is met at the slow corners by any
+   attempt, so none was put into the cell, and the drawn OTA and CMFB are unchanged.
+
+   The proposal is attempt 3, which fits 0.5 mW at typical with R2's OTA included, or attempt 1 if
+   R2's OTA gets a cell of its own and about 0.6 mW is found. Either needs the drawn cell to follow
+   (every size above keeps whole fingers in the drawn rows), and the startup, ring-down and power
+   rows to be run again before it lands. The rest of the settling row, and the margin and gain rows,
+   need changes outside the tail: a stiffer VBP, the summing-node switch in series with Ci, and
+   folding-node levels that keep the sink and output cascodes saturated at ss, -40 C and ff, 125 C
+   alike.
 
 Gain short at 125 C
    At 125 C the sink cascode and the sinks sit within 30 mV of saturation, and at ff the input pair
