@@ -177,8 +177,9 @@ summing-node charge gives
 where g is the OTA's input for an output v, K = (Ci + injecting capacitors)/Ci, s = sign(alpha),
 r the reference and n* each capacitor's sampled noise. Ci's own term has a ratio of exactly 1,
 because the same pair integrates in states k and k + 2. The transfer then ends short of its target
-by the settling fraction d of its step from v[n-1], and the OTA noise and R1's per-state switch
-charge are added. The quantizer is y[n] = sign(v2[n] - offset), comparator A in p1 and B in p2.
+by the settling fraction d of its step from v[n-1], each resonator with its own d, and the OTA
+noise and R1's per-state switch charge are added. The quantizer is y[n] = sign(v2[n] - offset),
+comparator A in p1 and B in p2.
 
 Every parameter comes from a block simulation at the run's corner and mismatch sample, made in
 the same run by the model bench (tis/modelbench.py, decks in benches/model/). No run simulates the
@@ -198,10 +199,11 @@ transistor ring-downs.
        DC (ota_gain), as a table of input against output over the range with at least 20 dB of gain
      - ota_gain_db
    * - incomplete settling
-     - R1's step response at the early sampling edge, worst phase with a step of 30 mV or more,
-       with phases stretched twofold (the ota_settle deck), at alpha +0.9 and -0.9; code 0 takes
-       the larger; R2, a scaled copy, takes R1's
-     - settling_ap9_pct, settling_am9_pct
+     - each resonator's step response at the early sampling edge, worst phase with a step of 30 mV
+       or more, with phases stretched twofold, at alpha +0.9 and -0.9; code 0 takes the larger.
+       R1 is loaded by R2's input branch (the ota_settle deck), R2 by its own DAC and both
+       comparators with their latches held (r2_settle)
+     - settling_ap9_pct, settling_am9_pct, settling_r2_ap9_pct, settling_r2_am9_pct
    * - alpha ratio error and bank mismatch
      - every capacitor group of both resonators and R2's DAC as drawn, with this sample's
        mismatch (capacitors); each bank and state takes its own groups, so a period-2 gain error

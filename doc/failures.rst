@@ -712,6 +712,62 @@ SNDR at -0.9 set by the model's settling term
    give both of the transistors' coefficients: at +0.9 and -0.9 their 2 alpha terms call for
    about 0.54 % and their damping for 0.61 % and 0.06 %.
 
+R2's current cannot pay for R1's settling
+   R2 was taken as a source of the gm that R1's settling row needs, because its noise is shaped by
+   R1's gain. Its own settling fraction, from the r2_settle deck (R2's OTA with its DAC and both
+   comparators as load), reads more than R1's at the slow corners, and the model's rows at 0 and
+   -0.9 fall with it (``signoff sim`` of model, no mismatch samples):
+
+   ============== =============== =============== =================== ===================
+   corner         R1 at +-0.9     R2 at +-0.9     SNDR, R2 its own    SNDR, R2 as R1
+   ============== =============== =============== =================== ===================
+   tt_1v20_27c    0.37, 0.36 %    0.46, 0.61 %    63.8, 75.1, 64.5    63.4, 75.4, 64.3
+   ss_1v08_m40c   1.69, 1.44 %    2.67, 2.03 %    64.0, 68.7, 56.3    64.0, 71.3, 57.7
+   ss_1v08_125c   1.71, 1.70 %    2.41, 2.59 %    62.6, 69.4, 52.0    64.2, 70.5, 54.3
+   ============== =============== =============== =================== ===================
+
+   SNDR is in dB at +0.9, 0 and -0.9. The last column at the slow corners is from the runs named
+   in the README. Unlike R2's noise, its settling error is not shaped by R1's gain. A fraction d
+   gives R2 the pole radius sqrt(1 - d) and the coefficient (alpha (1 - d) + d/2) / sqrt(1 - d),
+   so it moves the second pair of the NTF's zeros by 15, 64 and 268 kHz at +0.9, 0 and -0.9 for
+   d = 2 %. The model, run on each corner's parameters with R2's fraction alone swept and six
+   seeds averaged, loses 0.3 dB against R2 settled exactly at these fractions:
+
+   ============== ========= ========= =========
+   corner         +0.9      0         -0.9
+   ============== ========= ========= =========
+   tt_1v20_27c    2.5 %     0.8 %     0.5 %
+   ss_1v08_m40c   about 1 % 0.45 %    0.15 %
+   ss_1v08_125c   2.3 %     0.4 %     0.1 %
+   ============== ========= ========= =========
+
+   Seed to seed the SNDR spreads by about 0.4 dB, so the mean of six carries about 0.15 dB. With
+   R2 settled exactly, -0.9 would read 64.3 dB at ss_1v08_m40c and 61.3 dB at ss_1v08_125c.
+
+   R2's fraction against its OTA current was taken from copies of the r2_settle deck with kota
+   changed. A fractional m scales every device of the OTA and CMFB at the same current density,
+   as a narrower cell would. The supply current of R2's OTA and CMFB is the static current at
+   typical. The CMFB draws none, and its switching is estimated at 2 uW.
+
+   ====== ========== ================ ================ ================
+   kota   current    tt_1v20_27c      ss_1v08_m40c     ss_1v08_125c
+   ====== ========== ================ ================ ================
+   0.5    341 uA     4.99 %, not run  not run          13.3, 17.7 %
+   0.75   512 uA     1.32, 1.99 %     4.86 %, not run  5.16 %, not run
+   1      683 uA     0.46, 0.61 %     2.67, 2.03 %     2.41, 2.59 %
+   1.5    1024 uA    not run, 0.08 %  1.72, 0.95 %     not run, 0.74 %
+   2      1366 uA    not run          not run, 0.71 %  not run, 0.31 %
+   ====== ========== ================ ================ ================
+
+   Each pair is +0.9, then -0.9. No current can be taken from R2: at kota 0.75 it reads about 5 %
+   at +0.9 at both slow corners, past every code's limit, and -0.9 at typical needs a little more
+   than today's. Holding -0.9 at the slow corners would take 0.1 to 0.15 %, which twice today's
+   current does not reach (0.71 and 0.31 %) and which would cost 0.82 mW more at typical, past the
+   power row. kota stays 1. The drawn OTA and CMFB have no fractional form either: the VBN and
+   CMFB sinks have 5 and 37 fingers, so m below 1 would need a narrower cell of its own. These
+   limits inherit the model's settling term, which the note above finds pessimistic for R1 at
+   -0.9. R2 has no transistor ring-down to check it against.
+
 Measurements
 ------------
 

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from tis import loop, model
+from tis import blocks, loop, model, spice
 
 PATHS = ("cf", "calpha", "cs", "ota", "ota_zero")
 
@@ -19,6 +19,7 @@ def ideal(alpha):
         "transfer_r1": flat,
         "transfer_r2": flat,
         "settling": {"ap9": 0.0, "a0": 0.0, "am9": 0.0},
+        "settling_r2": {"ap9": 0.0, "a0": 0.0, "am9": 0.0},
         "charge": [0.0] * 4,
         "offsets": [0.0, 0.0],
         "noise": {resonator_name: dict.fromkeys(PATHS, 0.0) for resonator_name in ("r1", "r2")},
@@ -79,3 +80,85 @@ def test_transfer_table_returns_the_input_of_a_known_amplifier():
     resonator = model.Resonator(ideal(0.9)["r1"], fit, 0.0)
     for level in (-0.5, -0.1, 0.0, 0.2, 0.6):
         assert resonator.input_of(level) == pytest.approx(0.9 * np.arctanh(level / 0.9) / 1000, abs=2e-6)
+
+
+def held_loop(x, alpha, settling_r1, settling_r2):
+    """Both resonators' difference equations with the decisions held low, each transfer short by its own fraction."""
+    v1 = np.zeros(len(x) + 2)
+    v2 = np.zeros(len(x) + 2)
+    y = np.full(len(x) + 2, -1.0)
+    y[:2] = 0.0
+    u1 = 0.25 * (np.concatenate([[0.0, 0.0], x]) - model.REFERENCE * y)
+    for n in range(2, len(x) + 2):
+        target = 2 * alpha * v1[n - 1] - v1[n - 2] + alpha * u1[n - 1] - u1[n - 2]
+        v1[n] = target + settling_r1 * (v1[n - 1] - target)
+        u2 = 0.25 * v1[n - 2:n] - 0.125 * model.REFERENCE * y[n - 2:n]
+        target = 2 * alpha * v2[n - 1] - v2[n - 2] + alpha * u2[1] - u2[0]
+        v2[n] = target + settling_r2 * (v2[n - 1] - target)
+    return v1[2:], v2[2:]
+
+
+@pytest.mark.parametrize("alpha", [0.9, -0.9])
+@pytest.mark.parametrize("settling_r1, settling_r2", [(0.01, 0.05), (0.05, 0.01)])
+def test_each_resonator_takes_its_own_settling_fraction(alpha, settling_r1, settling_r2):
+    parameters = ideal(alpha)
+    code = model.code_of(alpha)
+    parameters["settling"][code] = settling_r1
+    parameters["settling_r2"][code] = settling_r2
+    _, x = model.tone(alpha, 60)
+    _, v1, v2 = model.simulate(parameters, alpha, x, noise=False, hold=-1.0)
+    assert np.abs(v2).max() < 5.0
+    reference_v1, reference_v2 = held_loop(x, alpha, settling_r1, settling_r2)
+    assert np.allclose(v1, reference_v1, atol=1e-12)
+    assert np.allclose(v2, reference_v2, atol=1e-12)
+
+
+def settle_waveform(path, columns, tau, n_phases=6, start=400e-9, phase=43.75e-9, gap=6.25e-9, pitch=0.25e-9):
+    """A wrdata file of an output that settles with time constant tau after each cp1 or cp2 rise."""
+    time = np.arange(0, start + n_phases * (phase + gap), pitch)
+    into = (time - start) % (phase + gap)
+    index = np.floor((time - start) / (phase + gap)).astype(int)
+    live = time >= start
+    high = live & (into < phase)
+    targets = 0.1 * (-1.0) ** np.arange(n_phases + 1)
+    previous = np.where(index > 0, targets[np.clip(index - 1, 0, None)], 0.0)
+    target = targets[np.clip(index, 0, None)]
+    v = np.where(live, np.where(high, target + (previous - target) * np.exp(-into / tau), target), 0.0)
+    odd = index % 2 == 1
+    table = {"time": time, "clr": np.where(live, 0.0, 1.2), "cp1": np.where(high & ~odd, 1.2, 0.0),
+             "cp2": np.where(high & odd, 1.2, 0.0), columns[0]: 0.6 + v / 2, columns[1]: 0.6 - v / 2}
+    with open(path, "w") as handle:
+        handle.write(" ".join(table) + "\n")
+        for row in np.column_stack(list(table.values())):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def fake_settle_runs(monkeypatch, columns, taus):
+    decks = []
+
+    def run(deck, folder, name, params=None, **_):
+        code = "am9" if params["code1"] else "ap9"
+        folder.mkdir(parents=True, exist_ok=True)
+        settle_waveform(folder / "settle.dat", columns, taus[code])
+        decks.append(deck)
+        return {"cpu_s": 1.0}
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+@pytest.mark.parametrize("taus", [{"ap9": 2.5e-9, "am9": 3.5e-9}, {"ap9": 3.5e-9, "am9": 2.5e-9}])
+def test_r2_settling_reads_its_own_deck_and_code_0_takes_the_larger(tmp_path, monkeypatch, taus):
+    decks = fake_settle_runs(monkeypatch, ("r2p", "r2n"), taus)
+    fractions, cpu = blocks.settling(tmp_path, "r2")
+    assert decks == ["r2_settle.spice", "r2_settle.spice"]
+    for code, tau in taus.items():
+        assert fractions[code] == pytest.approx(np.exp(-18.75e-9 / tau), rel=0.1)
+    assert fractions["a0"] == max(fractions["ap9"], fractions["am9"])
+    assert cpu == 2.0
+
+
+def test_r2_settling_fails_on_r1_columns(tmp_path, monkeypatch):
+    fake_settle_runs(monkeypatch, ("r1p", "r1n"), {"ap9": 3e-9, "am9": 3e-9})
+    with pytest.raises(spice.SimulationError, match="r2_settle at ap9"):
+        blocks.settling(tmp_path, "r2")

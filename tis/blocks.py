@@ -33,20 +33,29 @@ def transfers(folder):
     return fits, gains, figures["cpu_s"]
 
 
-def settling(folder):
-    """Fraction of a transfer's step left at the early sampling edge, worst phase of R1's step response.
+SETTLE_DECKS = {
+    "r1": ("benches/ota_settle.spice", "settle", ("r1p", "r1n")),
+    "r2": ("r2_settle.spice", "r2_settle", ("r2p", "r2n")),
+}
+
+
+def settling(folder, resonator="r1"):
+    """Fraction of a transfer's step left at the early sampling edge, worst phase of one resonator's step response.
 
     Taken at alpha +0.9 and -0.9, whose steps differ in size; code 0 takes the larger. Phases with
     steps of 30 mV and more count, because at +0.9 a mismatch sample can leave only one of 50 mV.
+    R1 is loaded by R2's input branch and R2 by both comparators.
     """
+    deck, name, output = SETTLE_DECKS[resonator]
     fractions, cpu = {}, 0.0
     for code, pins in (("ap9", {"code1": 0, "code0": 1}), ("am9", {"code1": 1, "code0": 1})):
-        run = Path(folder) / f"settle_{code}"
-        cpu += spice.run("benches/ota_settle.spice", run, "settle", params=pins)["cpu_s"]
+        run = Path(folder) / f"{name}_{code}"
+        cpu += spice.run(deck, run, "settle", params=pins)["cpu_s"]
         try:
-            fractions[code] = post.settle_figures(run / "settle.dat", least_step=0.03)["error_sample_pct"] / 100
+            figures = post.settle_figures(run / "settle.dat", least_step=0.03, output=output)
         except EstimatorError as error:
-            raise spice.SimulationError(f"settle at {code}: {error}") from None
+            raise spice.SimulationError(f"{name} at {code}: {error}") from None
+        fractions[code] = figures["error_sample_pct"] / 100
     fractions["a0"] = max(fractions.values())
     return fractions, cpu
 

@@ -11,8 +11,9 @@ with g the OTA's input for an output v (its DC transfer, gain and offset), K = (
 capacitors)/Ci, s = sign(alpha), xa and xs the input as the alpha and sampling capacitors took it one
 and two samples earlier, r the reference, and n* each capacitor's sampled noise. Ci's own term has a
 ratio of exactly 1, because the same pair integrates in states k and k + 2, swapped between halves.
-The transfer then ends short of its target by the settling fraction d of its step from v[n-1], and
-the OTA's noise and, in R1, the switches' charge error of state k are added:
+The transfer then ends short of its target by the settling fraction d of its step from v[n-1], each
+resonator with its own d, and the OTA's noise and, in R1, the switches' charge error of state k are
+added:
 
     v[n] <- v[n] + d (v[n-1] - v[n]) + no + e[k]
 
@@ -117,12 +118,11 @@ def code_of(alpha):
 def simulate(parameters, alpha, x, seed=1, noise=True, hold=None):
     """Decisions (+-1) and both resonators' outputs for an input record x (volts, differential).
 
-    hold fixes every decision at that value, as the HOLD pin does, for a ring-down. R2, a scaled copy
-    of R1, takes R1's settling fraction.
+    hold fixes every decision at that value, as the HOLD pin does, for a ring-down.
     """
-    settling = parameters["settling"][code_of(alpha)]
-    r1 = Resonator(parameters["r1"], parameters["transfer_r1"], settling, parameters["charge"])
-    r2 = Resonator(parameters["r2"], parameters["transfer_r2"], settling, dac=parameters["dac2"])
+    code = code_of(alpha)
+    r1 = Resonator(parameters["r1"], parameters["transfer_r1"], parameters["settling"][code], parameters["charge"])
+    r2 = Resonator(parameters["r2"], parameters["transfer_r2"], parameters["settling_r2"][code], dac=parameters["dac2"])
     s = float(np.sign(alpha))
     offsets = parameters["offsets"]
     sigma = parameters["noise"]

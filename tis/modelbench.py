@@ -15,8 +15,8 @@ TRANSISTOR_RINGDOWNS = {"ap9": 0.9, "am9": -0.9}
 def parameters(folder, header, netlist, sndr_terms=True):
     """The model's parameters from this run's block simulations, and the CPU s each took.
 
-    The centre needs the capacitors, the OTA's transfer and the settling; the SNDR runs also take
-    the switch charge, the noise and the comparator offsets.
+    The centre needs the capacitors, the OTA's transfer and R1's settling; the SNDR runs also take
+    R2's settling, the switch charge, the noise and the comparator offsets.
     """
     cpu = {}
     caps, cpu["capacitors"] = blocks.capacitors(folder)
@@ -27,6 +27,7 @@ def parameters(folder, header, netlist, sndr_terms=True):
         "r2": model.state_groups(caps, "xr2"),
         "dac2": model.state_groups(caps, "xr2", branch="xdac2"),
         "settling": settling,
+        "settling_r2": dict.fromkeys(settling, 0.0),
         "charge": [0.0] * 4,
         "offsets": [0.0, 0.0],
         "noise": {resonator: dict.fromkeys(("cf", "calpha", "cs", "ota", "ota_zero"), 0.0) for resonator in ("r1", "r2")},
@@ -34,6 +35,7 @@ def parameters(folder, header, netlist, sndr_terms=True):
         **fits,
     }
     if sndr_terms:
+        result["settling_r2"], cpu["r2_settle"] = blocks.settling(folder, "r2")
         result["charge"], cpu["r1_charge"] = blocks.charge(folder)
         sigmas = noise.terms(folder, header, netlist)
         cpu["noise"] = sigmas.pop("cpu_s")
@@ -74,6 +76,7 @@ def model_bench(folder, header, netlist, n_samples):
         figures[f"centre_{code}_error_pct"] = abs(model.ring_centre(found, alpha) / centre(alpha) - 1) * 100
     cpu["loop"] = time.process_time() - started
     figures.update({f"settling_{code}_pct": fraction * 100 for code, fraction in found["settling"].items()})
+    figures.update({f"settling_r2_{code}_pct": fraction * 100 for code, fraction in found["settling_r2"].items()})
     figures["charge_peak_mv"] = max(abs(e) for e in found["charge"]) * 1e3
     figures["offset_a_mv"], figures["offset_b_mv"] = (value * 1e3 for value in found["offsets"])
     figures["ota_gain_db"] = min(found["gains_db"].values())

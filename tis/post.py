@@ -73,11 +73,12 @@ def tone_figures(path, alpha, amplitude):
     }
 
 
-def settle_figures(path, least_step=0.05):
+def settle_figures(path, least_step=0.05, output=("r1p", "r1n")):
     """Worst settling error of the output at 18.75 ns and 20 ns into each phase, against the phase's final value."""
-    columns = waveform.read(path, ["clr", "cp1", "cp2", "r1p", "r1n"])
+    plus, minus = output
+    columns = waveform.read(path, ["clr", "cp1", "cp2", plus, minus])
     time = columns["time"]
-    v = columns["r1p"] - columns["r1n"]
+    v = columns[plus] - columns[minus]
     start = after_clear(columns)
     errors = {18.75e-9: [], 20e-9: []}
     steps = []

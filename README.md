@@ -111,7 +111,11 @@ missed at ss_1v08_125c (70.5 dB); it gates nothing. The SNDR rows miss where the
 different charge in each of the four states, a tone at fs/4 in the middle of the code 0 band.
 After the noise deck's fix, ``signoff sim`` of model at ss_1v08_m40c reads 64.0, 71.3 and 57.7 dB
 at +0.9, 0 and -0.9, so sndr_a0 is met at every corner (70.5 dB worst, ss_1v08_125c) and left the
-pending list; sndr_am9 misses there too. The
+pending list; sndr_am9 misses there too. With R2's own settling fraction in the model, added
+after that run, ``signoff sim`` of model reads 63.8, 75.1 and 64.5 dB at typical, 64.0, 68.7
+and 56.3 dB at ss_1v08_m40c, and 62.6, 69.4 and 52.0 dB at ss_1v08_125c. R2 settles worse than
+R1 at the slow corners (2.0 to 2.7 %), so sndr_a0 stays met with less margin and sndr_am9 falls
+further (failure notes, R2's current cannot pay for R1's settling). The
 model's centre agrees with the transistor ring-down within 0.81 % at typical and 4.9 % at
 ss_1v08_125c. Each of these stands in signoff/pending with its reason.
 
@@ -207,6 +211,8 @@ per ns at typical, in separate runs on a loaded machine), and about 27 CPU s per
 
 The bench figures are the CPU seconds that each run reports, summed from the run folders; the
 last row is the rest of the measured total. In the model, R1's two settling runs at half clock
-rate take most of the CPU time and the loops 8 to 10 s. The settling runs keep ngspice's trtol of
-1 that the ota_settle row needs. CPU comes back first where no figure moves: the contention of
-eight parallel runs, and the records' lengths.
+rate take most of the CPU time and the loops 8 to 10 s. R2's own two settling runs, added after
+that run, take 180 to 250 CPU s more per model run (``signoff sim`` of model at typical and both
+ss corners), about 40 CPU minutes over CI's twelve model runs. The settling runs keep ngspice's
+trtol of 1 that the ota_settle row needs. CPU comes back first where no figure moves: the
+contention of eight parallel runs, and the records' lengths.
