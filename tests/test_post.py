@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tis import loop, post
+from tis import loop, post, waveform
 from tis.estimators import EstimatorError
 
 STEP = 0.25e-9
@@ -109,6 +109,12 @@ def test_tone_figures_from_a_waveform(tmp_path):
 def test_bad_waveform_files_fail(name):
     with pytest.raises(EstimatorError):
         post.ringdown_figures(f"tests/cases/{name}", 0.0)
+
+
+def test_a_time_written_twice_keeps_its_later_row():
+    columns = waveform.read("tests/cases/time_repeated.dat", ["r1p", "r1n"])
+    assert list(columns["time"]) == [0.0, 1e-10, 2e-10]
+    assert list(columns["r1p"]) == [0.6, 0.62, 0.63]
 
 
 def test_missing_file_fails(tmp_path):

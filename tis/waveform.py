@@ -5,7 +5,7 @@ from .estimators import EstimatorError
 
 
 def read(path, names):
-    """Columns of a wrdata file by name; the first column must be time and increase."""
+    """Columns of a wrdata file by name; the first column must be time and must not decrease."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -31,8 +31,12 @@ def read(path, names):
     table = np.array(rows)
     if len(table) < 2 or not np.all(np.isfinite(table)):
         raise EstimatorError(f"{path}: too few rows or a value that is not a number")
-    if np.any(np.diff(table[:, 0]) <= 0):
+    steps = np.diff(table[:, 0])
+    if np.any(steps < 0):
         raise EstimatorError(f"{path}: time does not increase")
+
+    # ngspice can write a breakpoint's time twice; the later row is the accepted solution
+    table = table[np.append(steps > 0, True)]
     columns = {name: table[:, header.index(name)] for name in names}
     columns["time"] = table[:, 0]
     return columns
