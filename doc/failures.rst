@@ -906,6 +906,20 @@ Swapped DOUT pair not seen at alpha 0
    130-decision record, so the tone estimator cannot tell it. The test stays as a listed miss; the
    DOUT order is held by the sequencer bench.
 
+Power breakdown by supply meters
+   A zero-volt source in the supply of each block (bias, both resonators and their OTAs, the
+   comparators, the sequencer, the output buffers, and each of eleven driver line groups) in the ip
+   bench made its operating point fail gmin stepping, source stepping and the transient fallback,
+   with singular matrices on the sequencer's gate nodes (copies of the run's deck, 2026-12-21).
+   Meters at the top level only, or without the digital supply's, failed the same way, and rshunt
+   did not help. With the run started from zero as the whole-modulator benches start (uic, the clock
+   held for 281.25 ns) the metered deck ran, but after more than 60 CPU minutes it had not reached the end of
+   its 710 ns and it was stopped. The same meters in R1's charge deck at ss_1v08_m40c slowed it from
+   2 minutes to more than 18 minutes of wall time on a loaded machine, and in the noise deck they
+   led five mismatch samples to the held loop's second solution (Model's held resonator latched on
+   five mismatch samples). The meters were not kept, and the breakdown by block is not measured yet;
+   it stands in signoff/pending.
+
 Layout
 ------
 

@@ -25,22 +25,17 @@ plan is in doc/design_review.rst and the design failures met on the way in doc/f
 
 ## Results
 
-Figures from the clean-clone CI run of 2026-12-21 at commit "Review of the switch placement
-recorded; failure note names the turn-off kick; ..." (`bash .ci/run`), written by
+Figures from the clean-clone CI run of 2026-12-21 at commit "Merge branch 'i14_r2'", the merge of
+R2's own settling fraction into the model (`bash .ci/run`), written by
 `python3 -m tis.results --markdown` from that run's report; the datasheet carries the same table
 (doc/results.rst). Each figure is the worst over the row's corners and samples. "Drawn OTA and
 CMFB" means that both are simulated from their extracted layout (fingers merged) in both
 resonators, with every other block from its schematic; no other block is drawn yet. That run
-ended with SIGNOFF FAIL for three reasons, each mended after it and checked by a shorter run, not
-by a second whole run: signoff read switch_boost's 0.021 mV as a figure that lacked its unit's
-prefix (now taken as printed; ``signoff sim`` of switch), the model's held resonator latched at
-ss_1v08_m40c, so the SNDR rows have no figure there (noise deck fixed; a run of tis.noise and
-``signoff sim`` of model at that corner), and the planted Cf unit fault moved model_centre_ap9
-towards the centre, from 0.996 to 0.758 %, so it was not caught (the fault now adds a unit, and
-in ``signoff run --only faults`` each of the three faulted copies failed its row, model_centre_ap9
-at 2.78 %; that run was stopped before its clean baseline finished, and the clean figures are
-the CI run's). The ota configuration's row ota_gain_drawn reads 50.7 dB at ff_1v32_125c and is
-pending, as is ota_gain here.
+ended with SIGNOFF FAIL because sndr_ap9_mismatch and sndr_am9_mismatch, met before, fell under
+62 dB on three samples once R2 had its own settling fraction. Both were added to the pending list
+after it, with no other change to what CI runs. A second whole run of the commit with those rows
+was started after it (CI time). The ota configuration's row
+ota_gain_drawn reads 50.7 dB at ff_1v32_125c and is pending, as is ota_gain here.
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
@@ -67,13 +62,13 @@ pending, as is ota_gain here.
 | main_a0 | at most 0.5 dB | 0.329317 dB | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
 | startup | at most 20 mV | 14.1569 mV | ff_1v32_125c | transistors, drawn OTA and CMFB | met |
 | power | at most 5.2 mW | 5.148049 mW | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
-| sndr_a0 |  | 1 of 4 runs gave no value: at ss_1v08_m40c, the command of bench model exited with 1: error: held resonator off its levels: output 1.052 V common mode, 0.000 V differential, summing nodes 0.739 V; see build/signoff/modulator/spec/model/ss_1v08_m40c/command.log |  | model, parameters from block simulations | error |
-| sndr_ap9 |  | 1 of 4 runs gave no value: at ss_1v08_m40c, the command of bench model exited with 1: error: held resonator off its levels: output 1.052 V common mode, 0.000 V differential, summing nodes 0.739 V; see build/signoff/modulator/spec/model/ss_1v08_m40c/command.log |  | model, parameters from block simulations | error |
-| sndr_am9 |  | 1 of 4 runs gave no value: at ss_1v08_m40c, the command of bench model exited with 1: error: held resonator off its levels: output 1.052 V common mode, 0.000 V differential, summing nodes 0.739 V; see build/signoff/modulator/spec/model/ss_1v08_m40c/command.log |  | model, parameters from block simulations | error |
-| sndr_a0_mismatch | at least 66 dB | 46.306 dB | tt_1v20_27c sample 5 | model, parameters from block simulations | pending |
-| sndr_ap9_mismatch | at least 62 dB | 62.8587 dB | tt_1v20_27c sample 7 | model, parameters from block simulations | met |
-| sndr_am9_mismatch | at least 62 dB | 63.3423 dB | tt_1v20_27c sample 1 | model, parameters from block simulations | met |
-| sndr_a0_stretch |  | 1 of 4 runs gave no value: at ss_1v08_m40c, the command of bench model exited with 1: error: held resonator off its levels: output 1.052 V common mode, 0.000 V differential, summing nodes 0.739 V; see build/signoff/modulator/spec/model/ss_1v08_m40c/command.log |  | model, parameters from block simulations | stretch, gates nothing |
+| sndr_a0 | at least 66 dB | 68.7457 dB | ss_1v08_m40c | model, parameters from block simulations | met |
+| sndr_ap9 | at least 62 dB | 58.3629 dB | ff_1v32_125c | model, parameters from block simulations | pending |
+| sndr_am9 | at least 62 dB | 51.9744 dB | ss_1v08_125c | model, parameters from block simulations | pending |
+| sndr_a0_mismatch | at least 66 dB | 46.3145 dB | tt_1v20_27c sample 5 | model, parameters from block simulations | pending |
+| sndr_ap9_mismatch | at least 62 dB | 61.9316 dB | tt_1v20_27c sample 1 | model, parameters from block simulations | missed |
+| sndr_am9_mismatch | at least 62 dB | 61.6563 dB | tt_1v20_27c sample 8 | model, parameters from block simulations | missed |
+| sndr_a0_stretch | at least 72 dB | 68.7457 dB | ss_1v08_m40c | model, parameters from block simulations | stretch, gates nothing |
 | model_agreement | at most 0.3 % | 4.92046 % | ss_1v08_125c | model and transistor ring-down | pending |
 | sequencer_bench | at most 0 | 0 | tt_1v20_27c | Icarus, RTL and gate netlist | met |
 | sequencer_reset | at most 0 | 0 | tt_1v20_27c | Icarus, RTL and gate netlist | met |
@@ -83,7 +78,7 @@ pending, as is ota_gain here.
 | switch_ron | at most 150 ohm | 125.889 ohm | ss_1v08_m40c | schematic | met |
 | switch_stress | at most 1.32 V | 1.32 V | ff_1v32_125c | schematic | met |
 | switch_gate_off | at most 10 mV | 0.578809 mV | ss_1v08_125c | schematic | met |
-| switch_boost |  | boost_short_mv is 0.021 against at most 20 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["boost_short_mv"] |  | schematic | missed |
+| switch_boost | at most 20 mV | 0.021 mV | ff_1v32_125c | schematic | met |
 | ring_start_ap9 | at most 1 | 0 | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
 | ring_start_ap9_mismatch | at most 1 | 0 | tt_1v20_27c sample 1 | transistors, drawn OTA and CMFB | met |
 | ring_start_a0 | at most 1 | 0 | tt_1v20_27c | transistors, drawn OTA and CMFB | met |
@@ -102,22 +97,19 @@ three attempts are in the failure notes (Centre at +-0.9 lost at ss, 1.08 V). Th
 now reads 0.56 dB high at typical (0.97 dB before).
 
 The model's rows take every parameter from block simulations at the run's corner and sample
-(datasheet, Behavioural model). At typical the model reads 65.7, 75.4 and 65.1 dB at +0.9, 0 and
--0.9, and the stretch row (72 dB at alpha 0) is met there and at ff_1v32_125c (73.6 dB) and
-missed at ss_1v08_125c (70.5 dB); it gates nothing. The SNDR rows miss where the OTA rows miss:
-58.9 and 58.8 dB at +0.9 and -0.9 at ff_1v32_125c, where the OTA's gain is lowest, and 54.3 dB at
--0.9 at ss_1v08_125c, where R1's settling fraction reaches 1.7 %. Over the mismatch run, +0.9 and
--0.9 are met (62.9 and 63.3 dB worst) and code 0 reads 46 to 60 dB: R1's switches leave a
-different charge in each of the four states, a tone at fs/4 in the middle of the code 0 band.
-After the noise deck's fix, ``signoff sim`` of model at ss_1v08_m40c reads 64.0, 71.3 and 57.7 dB
-at +0.9, 0 and -0.9, so sndr_a0 is met at every corner (70.5 dB worst, ss_1v08_125c) and left the
-pending list; sndr_am9 misses there too. With R2's own settling fraction in the model, added
-after that run, ``signoff sim`` of model reads 63.8, 75.1 and 64.5 dB at typical, 64.0, 68.7
-and 56.3 dB at ss_1v08_m40c, and 62.6, 69.4 and 52.0 dB at ss_1v08_125c. R2 settles worse than
-R1 at the slow corners (2.0 to 2.7 %), so sndr_a0 stays met with less margin and sndr_am9 falls
-further (failure notes, R2's current cannot pay for R1's settling). The
-model's centre agrees with the transistor ring-down within 0.81 % at typical and 4.9 % at
-ss_1v08_125c. Each of these stands in signoff/pending with its reason.
+(datasheet, Behavioural model), now with R2's own settling fraction from its own step-response
+deck. At typical the model reads 63.8, 75.1 and 64.5 dB at +0.9, 0 and -0.9. sndr_a0 is met at
+every corner (68.7 dB worst, ss_1v08_m40c), and the stretch row (72 dB at alpha 0) is met at
+typical and ff_1v32_125c and missed at both slow corners; it gates nothing. The SNDR rows miss
+where the OTA rows miss: 58.4 dB at +0.9 at ff_1v32_125c, where the OTA's gain is lowest, and
+52.0 and 56.3 dB at -0.9 at ss_1v08_125c and ss_1v08_m40c, where R1's settling fraction reaches
+1.4 to 1.7 % and R2's 2.0 to 2.6 %. R2 settles worse than R1 at the slow corners and its current
+cannot be lowered (failure notes, R2's current cannot pay for R1's settling). Over the mismatch
+run +0.9 and -0.9 read 61.9 and 61.7 dB worst, under 62 dB on three samples, where with R2 taking
+R1's fraction samples 1 to 7 read 62.1 and 62.5 dB worst. Code 0 reads 46 to 60 dB: R1's switches
+leave a different charge in each of the four states, a tone at fs/4 in the middle of the code 0
+band. The model's centre agrees with the transistor ring-down within 0.81 % at typical and 4.9 %
+at ss_1v08_125c. Each of these stands in signoff/pending with its reason.
 
 The sequencer's flow routes with no violation and has 0.176 ns of setup and 0.079 ns of hold slack
 at the slow and fast corners with the 5 % derate (0.455 and 0.065 ns before the bootstrapped
@@ -185,18 +177,18 @@ also need matplotlib, which CI does not install. The IHP SG13G2 kit is taken fro
 ## CI time
 
 The whole CI run named under Results (`bash .ci/run` on a clean clone with an empty HOME,
-CI=true, 8 cores) took 82.5 minutes of wall time and 538 CPU minutes (user 533.3, system 5.0),
-against an aim of 30 minutes and a budget of 240 CPU minutes, so it is over by 298 CPU minutes. On
-two cores it would take about 270 minutes, past the 120-minute limit (an estimate; no run on two
-cores was made). The run before it (commit "Model bench notes that its noise terms are an
-estimate from .noise; ...") took 33 minutes and 238.5 CPU minutes on an earlier machine. Most of
-the rise is the machine: the landed ring-down at typical costs 0.183 CPU s per simulated ns here
-(``signoff sim`` of ringdown_ap9 at the landed commit), where that run read 0.09 to 0.11, and
-every bench rose by a factor of 2 to 2.8, including those the change barely touched. The change
-itself adds the ip bench's three codes (428.5 instead of 230 ns, 9 more CPU minutes at the earlier
-rate), about 2 % on each resonator run for the eight swbs per resonator (0.187 against 0.183 CPU s
-per ns at typical, in separate runs on a loaded machine), and about 27 CPU s per model run for the noise deck's gmin stepping
-(added after that run). For the last 25 minutes other runs shared the machine with CI.
+CI=true, 8 cores) took 116 minutes of wall time and 560 CPU minutes (user 555.9, system 4.5),
+against an aim of 30 minutes and a budget of 240 CPU minutes, so it is over by 320 CPU minutes
+(pending as ci_cpu_budget). Other simulations shared the machine for the whole run, so its wall
+time and its per-run CPU figures are high; the table below is from the run before it (commit
+"Review of the switch placement recorded; ..."), which took 82.5 minutes and 538 CPU minutes with
+other runs sharing the machine for its last 25 minutes. On two cores either run would take about
+270 minutes, past the 120-minute limit (an estimate; no run on two cores was made). The run
+before those (commit "Model bench notes that its noise terms are an estimate from .noise; ...")
+took 33 minutes and 238.5 CPU minutes on an earlier machine: the landed ring-down at typical costs
+0.183 CPU s per simulated ns here, where that run read 0.09 to 0.11. A second whole run, at the
+commit that adds the two mismatch rows to the pending list, was started after the first, with
+other simulations still on the machine; its outcome is not recorded in this file.
 
 | bench | runs | CPU minutes | CPU s per simulated ns at typical |
 |---|---|---|---|
