@@ -3,6 +3,7 @@ import pytest
 
 from tis import loop, post, waveform
 from tis.estimators import EstimatorError
+from waveforms import settle_waveform
 
 STEP = 0.25e-9
 PHASE = 25e-9
@@ -127,27 +128,10 @@ def test_command_fails_on_a_bad_file(capsys):
     assert "error" in capsys.readouterr().err
 
 
-def settle_file(path, tau, n_phases=6, phase=43.75e-9, gap=6.25e-9):
-    time = np.arange(0, START + n_phases * (phase + gap), STEP)
-    into = (time - START) % (phase + gap)
-    index = np.floor((time - START) / (phase + gap)).astype(int)
-    live = time >= START
-    high = live & (into < phase)
-    targets = 0.3 * (-1.0) ** np.arange(n_phases + 1)
-    previous = np.where(index > 0, targets[np.clip(index - 1, 0, None)], 0.0)
-    target = targets[np.clip(index, 0, None)]
-    v = np.where(high, target + (previous - target) * np.exp(-into / tau), target)
-    v = np.where(live, v, 0.0)
-    odd = index % 2 == 1
-    write(path, {"time": time, "clr": np.where(live, 0.0, 1.2),
-                 "cp1": np.where(high & ~odd, 1.2, 0.0), "cp2": np.where(high & odd, 1.2, 0.0),
-                 "r1p": 0.6 + v / 2, "r1n": 0.6 - v / 2})
-
-
 @pytest.mark.parametrize("tau", [2e-9, 4e-9])
 def test_settling_error_of_a_known_time_constant(tmp_path, tau):
     path = tmp_path / "settle.dat"
-    settle_file(path, tau)
+    settle_waveform(path, tau, start=START, pitch=STEP)
     figures = post.settle_figures(path)
     expected = 100 * np.exp(-20e-9 / tau)
     assert figures["error_pct"] == pytest.approx(expected, rel=0.1)
