@@ -32,7 +32,7 @@ N 20 -30 20 -60 {lab=VDD}
 C {devices/lab_pin.sym} 20 -60 3 0 {name=l3 sig_type=std_logic lab=VDD}
 N 20 0 50 0 {lab=VDD}
 C {devices/lab_pin.sym} 50 0 2 0 {name=l4 sig_type=std_logic lab=VDD}
-T {tail 0.5 mA, 10.5x the vbp diode, weak inversion for headroom} 90 -30 0 0 0.2 0.2 {}
+T {tail 0.5 mA, 10.5x the vbp diode, moderate inversion (gm/id about 10) for headroom} 90 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M2
 l=0.25u
 w=320u
@@ -83,7 +83,7 @@ N 2120 30 2120 60 {lab=VSS}
 C {devices/lab_pin.sym} 2120 60 1 0 {name=l15 sig_type=std_logic lab=VSS}
 N 2120 0 2150 0 {lab=VSS}
 C {devices/lab_pin.sym} 2150 0 2 0 {name=l16 sig_type=std_logic lab=VSS}
-T {fixed 0.05 mA of the 0.35 mA folding sink, kept small so the cmfb holds the rest} 2190 -30 0 0 0.2 0.2 {}
+T {fixed part of the 0.35 mA folding sink (0.034 mA at typical), kept small so the cmfb holds the rest} 2190 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=M5
 l=0.5u
 w=185u
