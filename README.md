@@ -187,8 +187,11 @@ other runs sharing the machine for its last 25 minutes. On two cores either run 
 before those (commit "Model bench notes that its noise terms are an estimate from .noise; ...")
 took 33 minutes and 238.5 CPU minutes on an earlier machine: the landed ring-down at typical costs
 0.183 CPU s per simulated ns here, where that run read 0.09 to 0.11. A second whole run, at the
-commit that adds the two mismatch rows to the pending list, was started after the first, with
-other simulations still on the machine; its outcome is not recorded in this file.
+commit that adds the two mismatch rows to the pending list (commit "Pending: sndr_ap9_mismatch
+and sndr_am9_mismatch fall under 62 dB ..."), was started after the first. Its modulator spec
+check ended OPEN, 34 of 46 items passed and every failing row pending, with the same figures as
+the first run, after 4194 s. Its faults check and the ota configuration had not finished when
+this section was last written.
 
 | bench | runs | CPU minutes | CPU s per simulated ns at typical |
 |---|---|---|---|
