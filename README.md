@@ -176,7 +176,7 @@ also need matplotlib, which CI does not install. The IHP SG13G2 kit is taken fro
 
 ## CI time
 
-The whole CI run named under Results (`bash .ci/run` on a clean clone with an empty HOME,
+The first whole CI run named under Results (`bash .ci/run` on a clean clone with an empty HOME,
 CI=true, 8 cores) took 116 minutes of wall time and 560 CPU minutes (user 555.9, system 4.5),
 against an aim of 30 minutes and a budget of 240 CPU minutes, so it is over by 320 CPU minutes
 (pending as ci_cpu_budget). Other simulations shared the machine for the whole run, so its wall
@@ -188,10 +188,11 @@ before those (commit "Model bench notes that its noise terms are an estimate fro
 took 33 minutes and 238.5 CPU minutes on an earlier machine: the landed ring-down at typical costs
 0.183 CPU s per simulated ns here, where that run read 0.09 to 0.11. A second whole run, at the
 commit that adds the two mismatch rows to the pending list (commit "Pending: sndr_ap9_mismatch
-and sndr_am9_mismatch fall under 62 dB ..."), was started after the first. Its modulator spec
-check ended OPEN, 34 of 46 items passed and every failing row pending, with the same figures as
-the first run, after 4194 s. Its faults check and the ota configuration had not finished when
-this section was last written.
+and sndr_am9_mismatch fall under 62 dB ..."), was started after the first. It ended green
+(`.ci/run` exit 0): SIGNOFF OPEN for the modulator (34 of 46 spec items passed, every failing row
+pending, the same figures as the first run; faults 3 of 3) and for the ota configuration, in 81
+minutes of wall time and 534 CPU minutes (user 529.4, system 4.2), with no other runs on the
+machine for most of it.
 
 | bench | runs | CPU minutes | CPU s per simulated ns at typical |
 |---|---|---|---|
