@@ -37,6 +37,8 @@ def read(path, names):
 
     # ngspice can write a breakpoint's time twice; the later row is the accepted solution
     table = table[np.append(steps > 0, True)]
+    if len(table) < 2:
+        raise EstimatorError(f"{path}: too few rows or a value that is not a number")
     columns = {name: table[:, header.index(name)] for name in names}
     columns["time"] = table[:, 0]
     return columns
