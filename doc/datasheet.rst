@@ -112,7 +112,10 @@ clr                          reset and 100 ns after  summing nodes to VCMX, outp
 RST_N must be held low for at least 300 ns once the supplies and IBIAS are up. The clear ties
 VCTL of both OTAs and the CMFB gate plates to VBREF, and the VBREF replica needs about 250 ns to
 charge the 9 pF of controlled sink gates from wherever power-up left them. A shorter reset leaves
-the output common mode up to 0.4 V off for the first few periods after the clear.
+the output common mode up to 0.4 V off for the first few periods after the clear. At ss,
+1.08 V, -40 C the output common mode still moves for the first periods after the clear even after
+a 300 ns reset, because the bias block's cascode and sink lines are still settling (pending as
+cm_dip_ss_m40c).
 
 The decision registers load at the start of states 7 and 15, 6.25 ns after the latch edge. Every
 line is a flip-flop output, so no phase can glitch. The integrating capacitors' output plates are
@@ -268,5 +271,9 @@ from ``make layout-plots``. The README names the run behind each.
 
 Results
 -------
+
+The power row's 5.148 mW is measured with the synthesized sequencer netlist, which has no clock
+tree. With the routed sequencer that ships, the power row is missed, at about 5.56 mW at the worst
+code (an estimate, pending as power_flow_netlist).
 
 .. include:: results.rst

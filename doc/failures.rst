@@ -92,7 +92,7 @@ Centre at +-0.9 lost at ss, 1.08 V
    3. swbs on the Cf plates only (kept)     -0.9    0.60 %    1.29 %       1.84 %       1.63 %
    ======================================== ======= ========= ============ ============ ============
 
-   (a) the run's deck edited by hand. Blank cells were not run.
+   (a) the run's deck edited by hand, not the deck as built. Blank cells were not run.
 
    Attempt 2 left the radius at ff_1v32_125c at 0.9755 and 0.975, under its 0.985 row (Radius lost
    with bootstrapped integrating plates). Attempt 3 keeps every radius at 0.988 or more. At
@@ -101,6 +101,15 @@ Centre at +-0.9 lost at ss, 1.08 V
    the centre much; there the OTA's settling (0.33 % with swbs on every plate) and gain (54.0 dB)
    remain, which is the next revision's work. Both centre rows stay unmet with attempt 3's
    figures.
+
+   The 0.35 % at ss_1v08_m40c does not stand for the circuit as built. Runs reported with issue 20
+   (not repeated here) read the centre at +0.9 there at about +2.0 % on a ring started from the
+   operating point with a 300 ns reset, and 16 to 27 % with ringdown_ap9 as built, whose figure
+   at this corner they found set by R1's output common mode moving through the fitted record
+   (Common mode dip at the ring's start at ss, 1.08 V, -40 C). The clean-clone CI runs named in
+   the README put their worst centre at +0.9 at ss_1v08_125c (4.67 %), so their figure at
+   ss_1v08_m40c was lower; it was not kept, and the two have not been reconciled. The centre at
+   +0.9 misses 1 % at ss_1v08_m40c.
 
 Radius lost with bootstrapped integrating plates
    With swbs on all sixteen plates at the output or VCM level, ringdown_ap9 at ff_1v32_125c read a
@@ -130,12 +139,13 @@ Radius lost with bootstrapped integrating plates
    and the summing plate to -44 mV. The off summing-node NMOS switches then conduct, and the
    stored voltage drifts by 1.7 to 3.3 mV over the 24 ns hold, rising with the output level. A
    transmission gate kicks the plate up, and the drift is -0.02 mV. The Ca and Cb output plates
-   went back to transmission gates, which also read better at ss_1v08_m40c (0.35 % against
-   3.15 %). The Cf plates keep swbs. There the same kick takes the floating bottom plate from
-   0.29 V to 2 to 27 mV, lower at higher output levels, and Cf passes 0.25 % less signal charge
-   than through swtg_l at ff_1v32_125c (a deck of the Cf network alone), so the centre there
-   reads 2.75 % high (alpha low), against 0.29 % with swtg_l on Cf. Cancelling the turn-off kick
-   (for example a plate-side dummy sized to M1's gate charge) is the next step; it was not tried.
+   went back to transmission gates, which also read better at ss_1v08_m40c in a hand-edited
+   deck (0.35 % against 3.15 %). The Cf plates keep swbs. There the same kick takes the floating
+   bottom plate from 0.29 V to 2 to 27 mV, lower at higher output levels, and Cf passes 0.25 % less
+   signal charge than through swtg_l at ff_1v32_125c (a deck of the Cf network alone), so the
+   centre there reads 2.75 % high (alpha low), against 0.29 % with swtg_l on Cf. Cancelling the
+   turn-off kick (for example a plate-side dummy sized to M1's gate charge) is the next step; it
+   was not tried.
 
 Tone at -0.9 read 1 dB high
    tone_am9 at typical reads the -6 dBFS tone at -5.06 dBFS (0.96 dB, limit 0.5 dB), and R1 swings
@@ -661,7 +671,11 @@ Common mode dip at the ring's start at ss, 1.08 V, -40 C
    the clear's release (VBNS 0.41 to 0.50 V over the next 100 ns), which moves the OTA's
    operating point while VCTL follows VBREF. Stiffer bias lines (more current in the copies, or
    decoupling with a longer reset) would fix it. More current costs power that the 5.2 mW row
-   does not have, so no fix was tried; it stands in the pending list.
+   does not have, so no fix was tried; it stands in the pending list. With swbs on the Cf plates
+   only, runs reported with issue 20 (not repeated here) saw R1's output common mode run between
+   0.17 and 1.01 V after the clear in ringdown_ap9 as built, still about 0.25 V off 300 ns after
+   it, and between 0.20 and 0.98 V with the supplies, references and IBIAS ramped in 100 ns and
+   RST_N released 300 ns after the ramp. A 300 ns reset does not prevent the dip at this corner.
 
 Tone run aborted at ss, 1.08 V, -40 C
    With VBREF back on the OTA's need, tone_a0 at ss_1v08_m40c stopped with "Too many iterations
@@ -704,10 +718,14 @@ Flow's clock tree doubles the sequencer's power
    transistors (tt, 1.2 V, 230 ns) its routed netlist took 0.81 mW against 0.40 mW for the
    synthesized netlist, whose clock pins hang straight from the 50 ohm clock source, and 1.29 mW
    with the stock sg13g2_buf_8 tree. Fix: the tree is built from sg13g2_buf_2 (CTS_BUF_LIST).
-   The power bench still takes the synthesized netlist: with the routed one the whole modulator
-   would read about 5.25 mW (estimate from the sequencer alone, not run), and under the bench's
-   options the routed netlist stopped at 103.9 ns with "timestep too small". It stands in the
-   pending list.
+   The power bench still takes the synthesized netlist. With the routed one the whole modulator
+   would read about 5.56 mW at the worst code, the power row's 5.148 mW plus the 0.41 mW that the
+   tree adds to the sequencer alone (an estimate, not run), so the power row is missed. Under the
+   bench's options the routed netlist stopped at 103.9 ns with "timestep too small". The
+   synthesized netlist's own figure follows the CLK edge, because every flop's clock pin hangs on
+   CLK: runs at tt_1v20_27c reported with issue 20 (not repeated here) read 5.167 mW with CLK
+   from 50 ohm (90 ps at the pin), and 5.211 and 5.266 mW with CLK from a kit sg13g2_buf_16 and
+   sg13g2_buf_4. It stands in the pending list as power_flow_netlist.
 
 Flow repaired without the derate
    The flow's write_sdc drops set_timing_derate, so every step after the floorplan repaired

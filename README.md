@@ -35,7 +35,10 @@ ended with SIGNOFF FAIL because sndr_ap9_mismatch and sndr_am9_mismatch, met bef
 62 dB on three samples once R2 had its own settling fraction. Both were added to the pending list
 after it, with no other change to what CI runs. A second whole run of the commit with those rows
 was started after it (CI time). The ota configuration's row
-ota_gain_drawn reads 50.7 dB at ff_1v32_125c and is pending, as is ota_gain here.
+ota_gain_drawn reads 50.7 dB at ff_1v32_125c and is pending, as is ota_gain here. The power row's
+5.148 mW is measured with the synthesized sequencer netlist, which has no clock tree. With the
+routed sequencer that ships, the power row is missed, at about 5.56 mW at the worst code (an
+estimate, pending as power_flow_netlist).
 
 | row | limit | figure | where | source | status |
 |---|---|---|---|---|---|
@@ -87,14 +90,14 @@ ota_gain_drawn reads 50.7 dB at ff_1v32_125c and is pending, as is ota_gain here
 | ring_start_am9_mismatch | at most 1 | 0 | tt_1v20_27c sample 1 | transistors, drawn OTA and CMFB | met |
 | model_centre_ap9 | at most 1 % | 0.995659 % | tt_1v20_27c | model, parameters from block simulations | met |
 
-Bootstrapped switches (swbs) on the Cf output and VCM plates took the centre at +0.9 at
-ss_1v08_m40c from 12.8 % to 0.35 % and at -0.9 from 2.8 % to 1.29 %. With swbs also on the Ca and
-Cb output plates the radius at ff_1v32_125c fell to 0.975, so those plates kept their transmission
-gates (failure notes, Radius lost with bootstrapped integrating plates). The centre rows stay
-unmet: 4.67 % and 1.84 % at ss_1v08_125c, where the OTA's settling (0.43 %) and gain remain, and
-2.75 % at +0.9 at ff_1v32_125c, where the turn-off kick of swbs moves Cf's bottom plate. The
-three attempts are in the failure notes (Centre at +-0.9 lost at ss, 1.08 V). The tone at -0.9
-now reads 0.56 dB high at typical (0.97 dB before).
+Bootstrapped switches (swbs) on the Cf output and VCM plates took the centre at -0.9 at
+ss_1v08_m40c from 2.8 % to 1.29 %. With swbs also on the Ca and Cb output plates the radius at
+ff_1v32_125c fell to 0.975, so those plates kept their transmission gates (failure notes, Radius
+lost with bootstrapped integrating plates). The centre rows stay unmet: 4.67 % and 1.84 % at
+ss_1v08_125c, where the OTA's settling (0.43 %) and gain remain, and 2.75 % at +0.9 at
+ff_1v32_125c, where the turn-off kick of swbs moves Cf's bottom plate. The centre at +0.9 also
+misses 1 % at ss_1v08_m40c. The three attempts are in the failure notes (Centre at +-0.9 lost at
+ss, 1.08 V). The tone at -0.9 now reads 0.56 dB high at typical (0.97 dB before).
 
 The model's rows take every parameter from block simulations at the run's corner and sample
 (datasheet, Behavioural model), now with R2's own settling fraction from its own step-response
@@ -113,9 +116,7 @@ at ss_1v08_125c. Each of these stands in signoff/pending with its reason.
 
 The sequencer's flow routes with no violation and has 0.176 ns of setup and 0.079 ns of hold slack
 at the slow and fast corners with the 5 % derate (0.455 and 0.065 ns before the bootstrapped
-lines). The power row is the worst of the three codes, 5.148 mW at +0.9. It still takes the
-synthesized sequencer netlist, which has no clock tree; the routed one would put it at about
-5.5 mW (an estimate, listed as power_flow_netlist in signoff/pending).
+lines). The power row's figure is the worst of the three codes, at +0.9.
 
 The planted faults are each caught: the sequencer slip by sequencer_bench, the comparator slip by
 comparator_resolve, the OTA layout slip in the ota configuration, and one Cf unit too many in one
