@@ -92,7 +92,7 @@ Centre at +-0.9 lost at ss, 1.08 V
    3. swbs on the Cf plates only (kept)     -0.9    0.60 %    1.29 %       1.84 %       1.63 %
    ======================================== ======= ========= ============ ============ ============
 
-   (a) the run's deck edited by hand, not the deck as built. Blank cells were not run.
+   (a) the run's deck edited by hand. Blank cells were not run.
 
    Attempt 2 left the radius at ff_1v32_125c at 0.9755 and 0.975, under its 0.985 row (Radius lost
    with bootstrapped integrating plates). Attempt 3 keeps every radius at 0.988 or more. At
@@ -102,14 +102,15 @@ Centre at +-0.9 lost at ss, 1.08 V
    remain, which is the next revision's work. Both centre rows stay unmet with attempt 3's
    figures.
 
-   The 0.35 % at ss_1v08_m40c does not stand for the circuit as built. Runs reported with issue 20
-   (not repeated here) read the centre at +0.9 there at about +2.0 % on a ring started from the
-   operating point with a 300 ns reset, and 16 to 27 % with ringdown_ap9 as built, whose figure
-   at this corner they found set by R1's output common mode moving through the fitted record
-   (Common mode dip at the ring's start at ss, 1.08 V, -40 C). The clean-clone CI runs named in
-   the README put their worst centre at +0.9 at ss_1v08_125c (4.67 %), so their figure at
-   ss_1v08_m40c was lower; it was not kept, and the two have not been reconciled. The centre at
-   +0.9 misses 1 % at ss_1v08_m40c.
+   The 0.35 % at ss_1v08_m40c, which ringdown_ap9 as built also reads in the clean-clone CI run
+   at commit "Documents: power row missed with the routed sequencer, ..." (0.3526 %), does not
+   stand for the circuit, because R1's output common mode dips for the first 125 ns of that
+   record (Common mode dip at the ring's start at ss, 1.08 V, -40 C). The ring-down estimator on
+   the same record reads +0.35 % over all 15 samples, +1.46 % from the fourth and +1.71 % from
+   the sixth, where the other three corners move by 0.16 % or less. Runs reported
+   with issue 20 (not repeated here) read about +2.0 % on a ring started from the operating point
+   with a 300 ns reset. They also read 16 to 27 % with ringdown_ap9 and a common mode between 0.17
+   and 1.01 V, which the CI run did not show. The centre at +0.9 misses 1 % at ss_1v08_m40c.
 
 Radius lost with bootstrapped integrating plates
    With swbs on all sixteen plates at the output or VCM level, ringdown_ap9 at ff_1v32_125c read a
@@ -672,10 +673,11 @@ Common mode dip at the ring's start at ss, 1.08 V, -40 C
    operating point while VCTL follows VBREF. Stiffer bias lines (more current in the copies, or
    decoupling with a longer reset) would fix it. More current costs power that the 5.2 mW row
    does not have, so no fix was tried; it stands in the pending list. With swbs on the Cf plates
-   only, runs reported with issue 20 (not repeated here) saw R1's output common mode run between
-   0.17 and 1.01 V after the clear in ringdown_ap9 as built, still about 0.25 V off 300 ns after
-   it, and between 0.20 and 0.98 V with the supplies, references and IBIAS ramped in 100 ns and
-   RST_N released 300 ns after the ramp. A 300 ns reset does not prevent the dip at this corner.
+   only, as built, the dip remains after the 300 ns reset: in the clean-clone CI run at commit
+   "Documents: power row missed with the routed sequencer, ..." the common mode falls from 0.66 V
+   in the clear to 0.34 V 73 ns after it and is back within 0.52 to 0.61 V after about 125 ns.
+   Runs reported with issue 20 (not repeated here) saw it run between 0.20 and 0.98 V with the
+   supplies, references and IBIAS ramped in 100 ns and RST_N released 300 ns after the ramp.
 
 Tone run aborted at ss, 1.08 V, -40 C
    With VBREF back on the OTA's need, tone_a0 at ss_1v08_m40c stopped with "Too many iterations

@@ -90,14 +90,18 @@ estimate, pending as power_flow_netlist).
 | ring_start_am9_mismatch | at most 1 | 0 | tt_1v20_27c sample 1 | transistors, drawn OTA and CMFB | met |
 | model_centre_ap9 | at most 1 % | 0.995659 % | tt_1v20_27c | model, parameters from block simulations | met |
 
-Bootstrapped switches (swbs) on the Cf output and VCM plates took the centre at -0.9 at
-ss_1v08_m40c from 2.8 % to 1.29 %. With swbs also on the Ca and Cb output plates the radius at
-ff_1v32_125c fell to 0.975, so those plates kept their transmission gates (failure notes, Radius
-lost with bootstrapped integrating plates). The centre rows stay unmet: 4.67 % and 1.84 % at
-ss_1v08_125c, where the OTA's settling (0.43 %) and gain remain, and 2.75 % at +0.9 at
-ff_1v32_125c, where the turn-off kick of swbs moves Cf's bottom plate. The centre at +0.9 also
-misses 1 % at ss_1v08_m40c. The three attempts are in the failure notes (Centre at +-0.9 lost at
-ss, 1.08 V). The tone at -0.9 now reads 0.56 dB high at typical (0.97 dB before).
+Bootstrapped switches (swbs) on the Cf output and VCM plates took the centre at -0.9 at ss_1v08_m40c
+from 2.8 % to 1.29 %. With swbs also on the Ca and Cb output plates the radius at ff_1v32_125c fell
+to 0.975, so those plates kept their transmission gates (failure notes, Radius lost with
+bootstrapped integrating plates). The centre rows stay unmet: 4.67 % and 1.84 % at ss_1v08_125c,
+where the OTA's settling (0.43 %) and gain remain, and 2.75 % at +0.9 at ff_1v32_125c, where the
+turn-off kick of swbs moves Cf's bottom plate. The centre at +0.9 also misses 1 % at ss_1v08_m40c.
+The bench reads 0.35 % there, but R1's output common mode falls to 0.34 V in the first 125 ns after
+the clear (cm_dip_ss_m40c), and fitted from the fourth or the sixth sample on, the same record reads
+1.46 or 1.71 %, where every other corner moves by 0.16 % or less (the clean-clone CI run at commit
+"Documents: power row missed with the routed sequencer, ...", at the end of CI time). The three
+attempts are in the failure notes (Centre at +-0.9 lost at ss, 1.08 V). The tone at -0.9 now reads
+0.56 dB high at typical (0.97 dB before).
 
 The model's rows take every parameter from block simulations at the run's corner and sample
 (datasheet, Behavioural model), now with R2's own settling fraction from its own step-response
@@ -194,6 +198,13 @@ and sndr_am9_mismatch fall under 62 dB ..."), was started after the first. It en
 pending, the same figures as the first run; faults 3 of 3) and for the ota configuration, in 81
 minutes of wall time and 534 CPU minutes (user 529.4, system 4.2), with no other runs on the
 machine for most of it.
+
+The last whole run, the clean-clone CI run at commit "Documents: power row missed with the routed
+sequencer, ...", ended green with SIGNOFF OPEN for both configurations and the same figures (34 of
+46 modulator spec items passed, faults 3 of 3). It took 33 minutes of wall time and 231 CPU minutes
+(user 229.6, system 1.6) with no other runs on the machine, and its ring-downs at typical cost 0.11
+to 0.13 CPU s per simulated ns. That is within 240 CPU minutes but 3 minutes over the 30-minute aim,
+and on two cores it would take at least 116 minutes (an estimate; no run on two cores was made).
 
 | bench | runs | CPU minutes | CPU s per simulated ns at typical |
 |---|---|---|---|
