@@ -114,8 +114,7 @@ VCTL of both OTAs and the CMFB gate plates to VBREF, and the VBREF replica needs
 charge the 9 pF of controlled sink gates from wherever power-up left them. A shorter reset leaves
 the output common mode up to 0.4 V off for the first few periods after the clear. At ss,
 1.08 V, -40 C the output common mode still moves for the first periods after the clear even after
-a 300 ns reset, because the bias block's cascode and sink lines are still settling (pending as
-cm_dip_ss_m40c).
+a 300 ns reset (pending as cm_dip_ss_m40c).
 
 The decision registers load at the start of states 7 and 15, 6.25 ns after the latch edge. Every
 line is a flip-flop output, so no phase can glitch. The integrating capacitors' output plates are

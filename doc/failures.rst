@@ -105,12 +105,12 @@ Centre at +-0.9 lost at ss, 1.08 V
    The 0.35 % at ss_1v08_m40c, which ringdown_ap9 as built also reads in the clean-clone CI run
    at commit "Documents: power row missed with the routed sequencer, ..." (0.3526 %), does not
    stand for the circuit, because R1's output common mode dips for the first 125 ns of that
-   record (Common mode dip at the ring's start at ss, 1.08 V, -40 C). The ring-down estimator on
-   the same record reads +0.35 % over all 15 samples, +1.46 % from the fourth and +1.71 % from
-   the sixth, where the other three corners move by 0.16 % or less. Runs reported
-   with issue 20 (not repeated here) read about +2.0 % on a ring started from the operating point
-   with a 300 ns reset. They also read 16 to 27 % with ringdown_ap9 and a common mode between 0.17
-   and 1.01 V, which the CI run did not show. The centre at +0.9 misses 1 % at ss_1v08_m40c.
+   record (Common mode dip at the ring's start at ss, 1.08 V, -40 C). tis.estimators.ringdown on
+   the samples that tis.post takes from the same record reads +0.35 % over all 15, +1.46 % from
+   the fourth and +1.71 % from the sixth, where the other three corners move by 0.16 % or less.
+   Runs reported with issue 20 (not repeated here) read about +2.0 % on a ring started from the
+   operating point with a 300 ns reset. They also read 16 to 27 % with ringdown_ap9 and a common
+   mode between 0.17 and 1.01 V, which the CI run did not show. The centre at +0.9 misses 1 % at ss_1v08_m40c.
 
 Radius lost with bootstrapped integrating plates
    With swbs on all sixteen plates at the output or VCM level, ringdown_ap9 at ff_1v32_125c read a

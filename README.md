@@ -96,12 +96,10 @@ to 0.975, so those plates kept their transmission gates (failure notes, Radius l
 bootstrapped integrating plates). The centre rows stay unmet: 4.67 % and 1.84 % at ss_1v08_125c,
 where the OTA's settling (0.43 %) and gain remain, and 2.75 % at +0.9 at ff_1v32_125c, where the
 turn-off kick of swbs moves Cf's bottom plate. The centre at +0.9 also misses 1 % at ss_1v08_m40c.
-The bench reads 0.35 % there, but R1's output common mode falls to 0.34 V in the first 125 ns after
-the clear (cm_dip_ss_m40c), and fitted from the fourth or the sixth sample on, the same record reads
-1.46 or 1.71 %, where every other corner moves by 0.16 % or less (the clean-clone CI run at commit
-"Documents: power row missed with the routed sequencer, ...", at the end of CI time). The three
-attempts are in the failure notes (Centre at +-0.9 lost at ss, 1.08 V). The tone at -0.9 now reads
-0.56 dB high at typical (0.97 dB before).
+The bench passes there, but its record starts while R1's output common mode is still off after the
+clear (cm_dip_ss_m40c), and its later samples read over 1 %. The three attempts and the figures
+are in the failure notes (Centre at +-0.9 lost at ss, 1.08 V). The tone at -0.9 now reads 0.56 dB
+high at typical (0.97 dB before).
 
 The model's rows take every parameter from block simulations at the run's corner and sample
 (datasheet, Behavioural model), now with R2's own settling fraction from its own step-response
